@@ -7,12 +7,12 @@ vtone tone 0 sin(0.6 0.1 390.625k)
 vblock src tone sin(0 0.1 6meg)
 
 .control
-save v(xdut.phi1) v(out)
+save v(xdut.phi1) v(out) v(in)
 .include $ROOT/benches/stress.inc
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 4.21u 0 0.2n uic
-wrdata function.txt v(xdut.phi1) v(out)
+wrdata function.txt v(xdut.phi1) v(out) v(in)
 .include $ROOT/benches/stress_measure.inc
 rusage time
 .endc

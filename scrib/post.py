@@ -102,14 +102,16 @@ def impulse(folder):
 
 
 def function(folder, tones=(390.625e3, 6e6), window=(1.6e-6, 4.16e-6)):
-    record = read_record(folder / "function.txt", ["phi1", "out"])
+    record = read_record(folder / "function.txt", ["phi1", "out", "in"])
     ends = phase1_ends(record, start=window[0])
     ends = ends[ends <= window[1]]
     if ends.size < 250:
         raise MeasurementError(f"fit window holds {ends.size} samples, need 256")
-    _, amplitudes = measure.sine_fit(ends, sampled(record, "out", ends), tones)
+    level, amplitudes = measure.sine_fit(ends, sampled(record, "out", ends), tones)
+    input_level, _ = measure.sine_fit(ends, sampled(record, "in", ends), tones)
     emit({"rejection_db": 20 * math.log10(amplitudes[0] / amplitudes[1]),
-          "tone_mv": 1e3 * amplitudes[0], "blocker_mv": 1e3 * amplitudes[1]})
+          "tone_mv": 1e3 * amplitudes[0], "blocker_mv": 1e3 * amplitudes[1],
+          "dc_offset_mv": 1e3 * (level - input_level)})
 
 
 def hd3(folder, tone=390.625e3, periods=1):

@@ -167,6 +167,34 @@ def test_wake_settling_from_records(tmp_path):
         post.wake(tmp_path)
 
 
+def test_function_rejection_and_offset_from_a_record(tmp_path):
+    # the output carries the tone at 0.9 and the blocker at 0.03 of the input, 30 mV below it
+    period = 1e-8
+    time = np.arange(0, 4.3e-6, period / 20)
+    within = np.mod(time, period) / period
+    phi1 = 1.2 * np.clip(np.minimum(within - 0.02, 0.48 - within) / 0.01, 0, 1)
+    tone = 0.1 * np.sin(2 * math.pi * 390.625e3 * time)
+    blocker = 0.1 * np.sin(2 * math.pi * 6e6 * time)
+    source = 0.6 + tone + blocker
+    out = 0.57 + 0.9 * tone + 0.03 * blocker
+    rows = "\n".join(f"{a:.12e} {b:.6e} {c:.9e} {d:.9e}" for a, b, c, d in zip(time, phi1, out, source))
+    (tmp_path / "function.txt").write_text("time v(phi1) v(out) v(in)\n" + rows + "\n")
+    import contextlib
+    import io
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        post.function(tmp_path)
+    figures = dict(line.split(" = ") for line in buffer.getvalue().splitlines())
+    assert float(figures["rejection_db"]) == pytest.approx(20 * math.log10(30), abs=0.01)
+    assert float(figures["dc_offset_mv"]) == pytest.approx(-30, abs=0.01)
+
+    # a record without the input column fails
+    (tmp_path / "function.txt").write_text("time v(phi1) v(out)\n" + "\n".join(
+        f"{a:.12e} {b:.6e} {c:.9e}" for a, b, c in zip(time, phi1, out)) + "\n")
+    with pytest.raises(MeasurementError):
+        post.function(tmp_path)
+
+
 def test_post_without_a_run_folder_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.chdir(tmp_path)
