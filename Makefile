@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings clean
 
 all: netlists
 
@@ -64,6 +64,9 @@ baseline-check: netlists
 
 tolerance-check: netlists
 	$(PYTHON) -m scrib.records tolerance
+
+crossings: netlists
+	$(PYTHON) -m scrib.records crossings
 
 clean:
 	rm -rf build
