@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy clean
 
 all: netlists
 
@@ -67,6 +67,9 @@ tolerance-check: netlists
 
 crossings: netlists
 	$(PYTHON) -m scrib.records crossings
+
+accuracy: netlists
+	$(PYTHON) -m scrib.records accuracy
 
 clean:
 	rm -rf build

@@ -14,13 +14,12 @@ from scrib import measure, post
 
 def response(folder):
     columns = ["phi1", "out", "src", "in", "a", "b"]
-    base = post.read_record(folder / "impulse_base.txt", columns)
-    step = post.read_record(folder / "impulse_step.txt", columns)
-    response, amplitude, _ = post.impulse_response(base, step)
+    record = post.read_record(folder / "impulse.txt", columns)
+    response, amplitude, *_ = post.late_impulse_response(record)
     return response / amplitude
 
 
-def main(folder, output, label="whole circuit, schematic, tt, 1.2 V, 27 C"):
+def main(folder, output, label="whole circuit, tt, 1.2 V, 27 C"):
     h = response(Path(folder))
     frequencies = np.logspace(4, np.log10(49e6), 600)
     gain = 20 * np.log10(np.abs(measure.dtft(h, frequencies, post.SAMPLE_RATE)))

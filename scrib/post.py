@@ -86,18 +86,45 @@ def impulse_response(base, step):
     return response, drive[first], instants
 
 
+def late_impulse_response(record, window=0.3e-6, drift_limit=10e-6):
+    """Output samples from the one raised phase-1 sample on, less the mean output over the window
+    just before it, with the impulse amplitude, the sampling instants and the drift of that mean.
+
+    The baseline holds only once the wake-up tail has died out, so a mean that still moves between
+    the two halves of the window by more than drift_limit fails the run."""
+    ends = phase1_ends(record)
+    drive = sampled(record, "src", ends)
+    rest = np.median(drive)
+    if np.max(drive) - rest < 1e-3:
+        raise MeasurementError("no impulse found at the source")
+    raised = np.nonzero(drive - rest > 0.5 * (np.max(drive) - rest))[0]
+    if raised.size != 1:
+        raise MeasurementError(f"expected one raised phase-1 sample, found {raised.size}")
+    first = raised[0]
+    count = int(round(window * SAMPLE_RATE))
+    if first < count:
+        raise MeasurementError(f"impulse at sample {first} leaves no {window * 1e6:.2f} us baseline before it")
+    before = sampled(record, "out", ends[first - count:first])
+    drift = np.mean(before[count // 2:]) - np.mean(before[:count // 2])
+    if abs(drift) > drift_limit:
+        raise MeasurementError(f"output still moves by {drift * 1e6:.1f} uV before the impulse")
+    response = sampled(record, "out", ends[first:]) - np.mean(before)
+    return response, drive[first] - rest, ends, first, drift
+
+
 def impulse(folder):
     columns = ["phi1", "out", "src", "in", "a", "b"]
-    base = read_record(folder / "impulse_base.txt", columns)
-    step = read_record(folder / "impulse_step.txt", columns)
-    response, amplitude, instants = impulse_response(base, step)
+    record = read_record(folder / "impulse.txt", columns)
+    response, amplitude, ends, first, drift = late_impulse_response(record)
     figures = measure.impulse_figures(response, SAMPLE_RATE, amplitude)
 
-    # running levels of A and B against IN, from the companion run
-    quiet = instants[instants > instants[-1] - 1e-6]
-    figures["a_minus_in_mv"] = 1e3 * np.mean(sampled(base, "a", quiet) - sampled(base, "in", quiet))
-    figures["b_minus_in_mv"] = 1e3 * np.mean(sampled(base, "b", quiet) - sampled(base, "in", quiet))
-    figures["impulse_at_us"] = instants[0] * 1e6
+    # running levels of A and B against IN, over the baseline window
+    quiet = ends[first - 30:first]
+    figures["a_minus_in_mv"] = 1e3 * np.mean(sampled(record, "a", quiet) - sampled(record, "in", quiet))
+    figures["b_minus_in_mv"] = 1e3 * np.mean(sampled(record, "b", quiet) - sampled(record, "in", quiet))
+    figures["out_minus_in_mv"] = 1e3 * np.mean(sampled(record, "out", quiet) - sampled(record, "in", quiet))
+    figures["baseline_drift_uv"] = 1e6 * drift
+    figures["impulse_at_us"] = ends[first] * 1e6
     emit(figures)
 
 

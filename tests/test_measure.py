@@ -70,6 +70,55 @@ def test_decaying_tail_cancels_with_the_companion_baseline():
     assert abs(spoiled["gain_10k_db"]) > 0.5
 
 
+def impulse_record(tmp_path, tail=0.0, impulse_at=250, amplitude=0.2, raised=1, decay=25.0):
+    """An impulse bench record: phase 1 ends every 10 ns, OUT holds each sample through phase 1,
+    and the source is raised over `raised` samples from sample `impulse_at`."""
+    period = 1 / FS
+    count = impulse_at + 400
+    time = np.arange(0, count * period, period / 20)
+    cycle = np.floor(time / period).astype(int)
+    within = np.mod(time, period) / period
+    phi1 = 1.2 * np.clip(np.minimum(within - 0.02, 0.48 - within) / 0.01, 0, 1)
+    n = np.arange(count)
+    h = np.zeros(count)
+    h[impulse_at:] = amplitude * biquad(length=count - impulse_at)
+    samples = 0.57 + tail * np.exp(-n / decay) + 0.2e-6 * np.cos(math.pi * n / 7) + h
+    # a phase-1 sample is the value held when phase 1 ends, in the cycle before
+    out = samples[np.clip(cycle - 1, 0, None)]
+    source = np.where((cycle - 1 >= impulse_at) & (cycle - 1 < impulse_at + raised), 0.6 + amplitude, 0.6)
+    rows = "\n".join(f"{a:.12e} {b:.6e} {c:.12e} {d:.9e} {d:.9e} {c:.9e} {c:.9e}"
+                     for a, b, c, d in zip(time, phi1, out, source))
+    (tmp_path / "impulse.txt").write_text("time phi1 out src in a b\n" + rows + "\n")
+    return post.read_record(tmp_path / "impulse.txt", ["phi1", "out", "src", "in", "a", "b"])
+
+
+def test_late_impulse_takes_its_baseline_from_the_same_run(tmp_path):
+    record = impulse_record(tmp_path, tail=1e-3)
+    response, amplitude, ends, first, drift = post.late_impulse_response(record)
+    assert amplitude == pytest.approx(0.2, rel=1e-9)
+    assert ends[first] == pytest.approx(251.475e-8, abs=1e-10)
+    assert abs(drift) < 1e-6
+    figures = measure.impulse_figures(response, FS, amplitude)
+    assert figures["gain_10k_db"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["f3db_mhz"] == pytest.approx(1.0, rel=3e-3)
+
+
+def test_late_impulse_fails_on_a_live_tail(tmp_path):
+    # the wake-up tail is still 18 uV at the impulse
+    record = impulse_record(tmp_path, tail=1e-3, impulse_at=100)
+    with pytest.raises(MeasurementError, match="still moves"):
+        post.late_impulse_response(record)
+
+
+def test_late_impulse_needs_one_raised_sample_after_the_window(tmp_path):
+    with pytest.raises(MeasurementError, match="baseline"):
+        post.late_impulse_response(impulse_record(tmp_path, impulse_at=20))
+    with pytest.raises(MeasurementError, match="found 2"):
+        post.late_impulse_response(impulse_record(tmp_path, raised=2))
+    with pytest.raises(MeasurementError, match="no impulse"):
+        post.late_impulse_response(impulse_record(tmp_path, amplitude=0.0))
+
+
 def test_swapped_clock_phase_is_seen():
     # OUT holds a known value through each phase 1 and moves in phase 2
     period = 1 / FS
