@@ -4,6 +4,7 @@
 module tb_scrib_seq;
 
   localparam real PERIOD = 10.0;
+  localparam int FINE_OFFSETS = 40;
 
   logic clk = 1'b0;
   logic en = 1'b1;
@@ -15,8 +16,13 @@ module tb_scrib_seq;
   int edge_count = 0;
   int clk_en_edge = -1;
   int preset_edge = -1;
+  int clk_en_rises = 0;
+  int preset_falls = 0;
+  int powerdown_clocks = 0;
   int gated_edges = 0;
+  int counter_moves = 0;
   bit reset_seen = 1'b0;
+  real offsets[$];
 
   scrib_seq dut (
     .clk(clk),
@@ -30,16 +36,24 @@ module tb_scrib_seq;
 
   // edge bookkeeping
   always @(posedge clk) edge_count++;
-  always @(posedge clk_en) clk_en_edge = edge_count;
+  always @(posedge clk_en) begin
+    clk_en_edge = edge_count;
+    clk_en_rises++;
+  end
   always @(negedge preset) begin
     preset_edge = edge_count;
+    preset_falls++;
     if (clk !== 1'b1) begin
       failures++;
       $display("FAIL %0t: preset released while clk is low", $time);
     end
   end
-  // counter activity, its clock en_meta and its stages
-  always @(dut.en_meta or dut.count) gated_edges++;
+  always @(posedge dut.gated_clk) begin
+    gated_edges++;
+    if (en === 1'b0)
+      powerdown_clocks++;
+  end
+  always @(dut.count or dut.released) counter_moves++;
 
   // unknown outputs after the first reset
   always @(bias_en or clk_en or preset or clk or en) begin
@@ -61,11 +75,24 @@ module tb_scrib_seq;
           $sformatf("%s: power-down outputs bias_en=%b clk_en=%b preset=%b", where, bias_en, clk_en, preset));
   endtask
 
-  // rise EN at an offset from a rising clock edge and check the whole wake sequence
+  // EN low from a point of the period, then checked at once and while CLK runs
+  task automatic fall(input real offset, input string where);
+    @(posedge clk);
+    #(offset) en = 1'b0;
+    #0.01 check_powerdown(where);
+    check(dut.count === 5'd0 && dut.released === 1'b0 && dut.en_meta === 1'b0,
+          $sformatf("%s: flops cleared", where));
+    powerdown_clocks = 0;
+    repeat (3) @(posedge clk);
+    #1 check_powerdown({where, ", clocked"});
+    check(powerdown_clocks == 0, $sformatf("%s: %0d clock edges reached the flops", where, powerdown_clocks));
+  endtask
+
+  // EN high from a point of the period, then the whole wake sequence
   task automatic wake(input real offset, input string where);
     int start_edge;
     @(posedge clk);
-    #(PERIOD + offset);
+    #(offset);
     start_edge = edge_count;
     clk_en_edge = -1;
     preset_edge = -1;
@@ -79,62 +106,81 @@ module tb_scrib_seq;
           $sformatf("%s: preset released %0d cycles after clk_en", where, preset_edge - clk_en_edge));
   endtask
 
+  // EN high for less than a period or two, which must leave the preset on
+  task automatic pulse(input real offset, input real width, input string where);
+    @(posedge clk);
+    #(offset);
+    clk_en_rises = 0;
+    preset_falls = 0;
+    en = 1'b1;
+    #(width) en = 1'b0;
+    #0.01 check_powerdown(where);
+    repeat (3) @(posedge clk);
+    #1 check_powerdown({where, ", clocked"});
+    check(preset_falls == 0, $sformatf("%s: preset released", where));
+    if (width < PERIOD)
+      check(clk_en_rises == 0, $sformatf("%s: clk_en rose", where));
+  endtask
+
   initial begin
+    // offsets from a rising CLK edge, a coarse sweep plus points 10 ps and 50 ps from each edge
+    for (int step = 0; step < FINE_OFFSETS; step++)
+      offsets.push_back((step + 0.5) * PERIOD / FINE_OFFSETS);
+    offsets.push_back(0.01);
+    offsets.push_back(0.05);
+    offsets.push_back(PERIOD/2 - 0.05);
+    offsets.push_back(PERIOD/2 - 0.01);
+    offsets.push_back(PERIOD/2 + 0.01);
+    offsets.push_back(PERIOD/2 + 0.05);
+    offsets.push_back(PERIOD - 0.05);
+    offsets.push_back(PERIOD - 0.01);
+
     // power-up and reset
     // EN starts high, so its falling edge is the first reset the flops see
     #0.5 en = 1'b0;
     #0.5 reset_seen = 1'b1;
     check_powerdown("reset");
+    powerdown_clocks = 0;
     repeat (3) @(posedge clk);
     check_powerdown("clocked reset");
-
-    // plain wake
-    wake(2.0, "wake");
+    check(powerdown_clocks == 0, "clock reached the flops in power-down");
 
     // counter stopped after release
+    wake(2.0, "wake");
+    counter_moves = 0;
     gated_edges = 0;
     repeat (20) @(posedge clk);
-    check(gated_edges == 0, $sformatf("counter clock toggled %0d times after release", gated_edges));
+    check(counter_moves == 0, $sformatf("counter moved %0d times after release", counter_moves));
+    check(gated_edges == 0, $sformatf("%0d clock edges reached the flops after release", gated_edges));
+    check(dut.released === 1'b1 && bias_en === 1'b1 && clk_en === 1'b1, "state held after release");
+    fall(1.0, "EN low after release");
 
-    // falling EN clears at once, CLK high and CLK low
-    @(posedge clk);
-    #1 en = 1'b0;
-    #0.01 check_powerdown("EN low, CLK high");
-    repeat (2) @(posedge clk);
-    #6 en = 1'b1;
-    repeat (20) @(posedge clk);
-    #6 en = 1'b0;
-    #0.01 check_powerdown("EN low mid-count, CLK low");
-    check(dut.count === 3'd0 && dut.mark === 4'd0, "counter cleared");
+    // EN rising and falling at every point of the period
+    foreach (offsets[index]) begin
+      wake(offsets[index], $sformatf("EN rising %.2f ns after CLK", offsets[index]));
+      fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, running", offsets[index]));
+    end
 
-    // full count again after the mid-count reset
-    wake(3.0, "wake after mid-count reset");
+    // EN falling mid-count, a different count each time
+    foreach (offsets[index]) begin
+      @(posedge clk);
+      #1 en = 1'b1;
+      wait (clk_en === 1'b1);
+      repeat (index % 32) @(posedge clk);
+      fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, %0d cycles into the count",
+                                     offsets[index], index % 32));
+    end
 
-    // EN rising close to a rising clock edge, both sides
-    en = 1'b0;
-    wake(-0.05, "EN 50 ps before the edge");
-    en = 1'b0;
-    wake(0.05, "EN 50 ps after the edge");
-    en = 1'b0;
-    wake(-4.95, "EN 50 ps after the falling edge");
+    // short EN pulses, under one period and under two
+    foreach (offsets[index]) begin
+      pulse(offsets[index], 0.2, $sformatf("0.2 ns pulse at %.2f ns", offsets[index]));
+      pulse(offsets[index], PERIOD - 0.1, $sformatf("9.9 ns pulse at %.2f ns", offsets[index]));
+      pulse(offsets[index], 2*PERIOD - 0.1, $sformatf("19.9 ns pulse at %.2f ns", offsets[index]));
+    end
 
-    // short EN pulses across one edge never start the phases
-    en = 1'b0;
-    @(posedge clk);
-    #(PERIOD - 0.1) en = 1'b1;
-    #0.2 en = 1'b0;
-    #0.01 check_powerdown("short pulse over an edge");
-    repeat (4) @(posedge clk);
-    check(clk_en === 1'b0, "short pulse started the phases");
-    @(posedge clk);
-    #(PERIOD - 2.0) en = 1'b1;
-    #(PERIOD) en = 1'b0;
-    #0.01 check_powerdown("one-cycle pulse");
-    repeat (4) @(posedge clk);
-    check_powerdown("after one-cycle pulse");
-
-    // EN falling close to the release edge
-    en = 1'b0;
+    // full count after all that, and EN falling just before the release edge
+    wake(3.0, "wake after the sweeps");
+    fall(1.0, "EN low after the sweeps");
     @(posedge clk);
     en = 1'b1;
     wait (clk_en === 1'b1);

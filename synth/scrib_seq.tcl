@@ -2,18 +2,15 @@
 yosys -import
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-read_slang --keep-hierarchy rtl/scrib_seq.sv
+# the clock gate is a kit cell in the RTL
+read_liberty -lib $liberty
+read_slang rtl/scrib_seq.sv
 hierarchy -top scrib_seq
 synth -top scrib_seq
 
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-
-# the loop gates are kept as modules through abc, then dissolved into scrib_seq
-setattr -mod -unset keep_hierarchy A:keep_hierarchy
-flatten
-hierarchy -top scrib_seq
 opt_clean -purge
 
 stat -liberty $liberty

@@ -10,6 +10,10 @@ import sys
 PORTS = ["clk", "en", "bias_en", "clk_en", "preset"]
 WIRE_FF = 1.0
 
+# Each output pin is driven by its own kit buffer, so the event model can take over at the buffer
+# input. The preset drives the gates of every preset switch in the core, hence the larger buffer.
+BUFFERS = {"bias_en": "sg13g2_buf_1", "clk_en": "sg13g2_buf_1", "preset": "sg13g2_buf_2"}
+
 
 def kit_spice_path():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -66,7 +70,7 @@ def build(json_path, out_path, with_cells):
         bits = module["ports"][port]["bits"]
         if len(bits) != 1 or isinstance(bits[0], str):
             sys.exit(f"error: port {port} is not a single net")
-        names[bits[0]] = port
+        names[bits[0]] = f"{port}_logic" if port in BUFFERS else port
 
     lines = ["* scrib_seq mapped onto sg13g2 standard cells, written by synth/spice_netlist.py", ""]
     used = []
@@ -90,6 +94,16 @@ def build(json_path, out_path, with_cells):
                     sys.exit(f"error: pin {pin} of {instance} is unconnected or constant")
                 nodes.append(names.setdefault(bits[0], f"n{bits[0]}"))
         instances.append(f"x{len(instances) + 1} {' '.join(nodes)} {kind}")
+
+    # output buffers
+    for port, kind in BUFFERS.items():
+        if kind not in kit:
+            sys.exit(f"error: {kind} is not a kit cell")
+        if kind not in used:
+            used.append(kind)
+        pins, _ = kit[kind]
+        wiring = {"A": f"{port}_logic", "X": port, "VDD": "vdd", "VSS": "vss"}
+        instances.append(f"xbuf_{port} {' '.join(wiring[pin] for pin in pins)} {kind}")
 
     nets = sorted({node for line in instances for node in line.split()[1:-1]} - {"vdd", "vss"})
 
