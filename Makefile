@@ -12,13 +12,30 @@ all: netlists
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# sequencer to standard cells, and the stress probes of the function bench
-netlists: build/scrib_seq.spice benches/stress.inc
+# sequencer to standard cells, its event model, and the stress probes of the function bench
+netlists: build/scrib_seq.spice build/scrib_seq_cosim.vvp build/scrib_event.spice benches/stress.inc
 
-build/scrib_seq.spice: rtl/scrib_seq.sv synth/scrib_seq.tcl synth/spice_netlist.py
+KIT_VERILOG = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+# Icarus can't take the kit models' edge-sensitive ifnone paths, so specify blocks are dropped and
+# its notes on them go to a log. Every cell delay there is zero anyway.
+IVERILOG = iverilog -g2012 -gno-specify
+
+build/scrib_seq.v build/scrib_seq.json &: rtl/scrib_seq.sv synth/scrib_seq.tcl
 	mkdir -p build
 	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} yosys -q -l build/yosys.log -c synth/scrib_seq.tcl
+
+build/scrib_seq.spice: build/scrib_seq.json synth/spice_netlist.py
 	$(PYTHON) synth/spice_netlist.py --json build/scrib_seq.json --out $@
+
+build/scrib_seq_cosim.vvp: synth/scrib_seq_cosim.v build/scrib_seq.v
+	$(IVERILOG) -s scrib_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/scrib_seq_cosim.log
+
+# the top level of the long benches, with the event model in place of the sequencer's transistors
+build/scrib_event.spice: spice/scrib.spice
+	mkdir -p build
+	echo "* written by make from spice/scrib.spice, with the sequencer's event model" > $@
+	sed 's/^\(xseq .*\) scrib_seq$$/\1 scrib_seq_event/' $< >> $@
+	grep -q "scrib_seq_event$$" $@
 
 benches/stress.inc benches/stress_measure.inc: scrib/stress.py spice/scrib_bsw.spice spice/scrib_core.spice spice/scrib.spice
 	$(PYTHON) -m scrib.stress benches/stress.inc benches/stress_measure.inc
@@ -34,7 +51,8 @@ test: deps netlists logic-test
 
 logic-test:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_scrib_seq rtl/tb_scrib_seq.sv rtl/scrib_seq.sv
+	$(IVERILOG) -o build/logic/tb_scrib_seq rtl/tb_scrib_seq.sv rtl/scrib_seq.sv \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/iverilog.log
 	vvp -n build/logic/tb_scrib_seq | tee build/logic/tb.log
 	grep -q "^failures = 0$$" build/logic/tb.log
 
@@ -42,7 +60,7 @@ signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches at typical, while designing
-BLOCK_BENCHES = amp bias bsw clkgen seq
+BLOCK_BENCHES = amp bias bsw clkgen seq seq_event
 blocks: netlists
 	for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench $(TYPICAL) --out build/signoff/blocks_$$bench || exit 1; \
