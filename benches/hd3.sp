@@ -1,5 +1,5 @@
 SCRIB third harmonic, 200 mVpp at 390.625 kHz
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/fixture_event.inc
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})

@@ -1,5 +1,5 @@
 SCRIB impulse response at the end of phase 1
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/fixture_event.inc
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 
 * enable at 20 ns, impulse 0.5 us later, raised over one whole phase 1

@@ -6,14 +6,30 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsrc src 0 0.6
 
 .control
-save i(vdd) i(vpin)
-tran 0.1n 1.5u 0 0.2n uic
-meas tran idd_avg avg i(vdd) from=0.9u to=1.5u
-meas tran ipin_avg avg i(vpin) from=0.9u to=1.5u
-let idd = -idd_avg * 1e3
-let ipin = ipin_avg * 1e6
-echo "idd_ma = $&idd"
-echo "ibias_pin_ua = $&ipin"
+save i(vdd) i(vpin) v(vdd) v(en) v(xdut.preset)
+tran 0.1n 1.95u 0 0.2n uic
+
+* preset release on the transistor sequencer
+* The current is averaged over 1 us from 0.5 us after the release, so a sequencer that never
+* releases the preset prints no figures and its failed measure voids the run.
+let half = maximum(v(vdd))/2
+let t_release = -1
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_release when v(xdut.preset)=$&half fall=1
+if t_release < 0
+  echo "error: the sequencer never released the preset"
+else
+  let t_from = t_release + 0.5u
+  let t_to = t_release + 1.5u
+  meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
+  meas tran ipin_avg avg i(vpin) from=$&t_from to=$&t_to
+  let release = (t_release - t_en) * 1e6
+  let idd = -idd_avg * 1e3
+  let ipin = ipin_avg * 1e6
+  echo "preset_release_us = $&release"
+  echo "idd_ma = $&idd"
+  echo "ibias_pin_ua = $&ipin"
+end
 rusage time
 .endc
 .end

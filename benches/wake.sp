@@ -1,5 +1,5 @@
 SCRIB wake-up with 100 mV held at the input
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/fixture_event.inc
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 
 .param held = 0.1

@@ -100,6 +100,33 @@ Preset glitch when EN falls late in the count
    last latch now waits for the third counter bit to fall, and the preset is taken from the side
    that the synchronised enable forces high.
 
+Counter clocked through the whole run
+   The first synchronous sequencer gated its clock with EN alone, and the seq block bench read
+   19.0 uA at tt once the preset was released, against 3.2 uA for the ripple counter, because
+   every flop kept taking CLK. The clock gate is now closed by the release as well, and the same
+   bench reads 2.5 uA.
+
+Kit cell models rejected by Icarus
+   iverilog stopped on the kit's Verilog cells with "sorry: ifnone with an edge-sensitive path is
+   not supported". Their specify blocks hold only zero delays, so both the testbench and the
+   event model are compiled with -gno-specify, which Icarus still notes in its log.
+
+Event model outputs in the wrong order
+   The first d_cosim run of the mapped netlist showed preset rising at 1 ns and bias_en toggling
+   with CLK. d_cosim gives the first node of a vector its most significant bit, so CLK had gone to
+   EN and the outputs were reversed. The wrapper now takes the bits from the top down.
+
+Event model outputs scheduled before their inputs
+   ngspice warned "output scheduled with impossible delay (-4.01e-12)" at power-up, because the
+   wrapper's picosecond precision rounded the event times that the 1 fs bridges produce. The
+   wrapper now runs at femtosecond precision.
+
+Event model woke a cycle early
+   The seq_event block bench released the preset 330.6 ns after EN against 340.6 ns for the
+   transistors. EN crossed half the supply 150 ps before a CLK edge, which the kit's cell models
+   (no setup time) took and the transistor clock gate missed. The seq_setup bench finds the setup
+   time at each corner (212.5 ps at tt), and the event model's EN bridge delays a rising EN by it.
+
 Whole circuit
 -------------
 

@@ -1,7 +1,8 @@
 // Power-up sequencer of the SCRIB filter. EN low clears every flop at once and closes the clock
 // gate, so a running CLK draws nothing in power-down. A rising EN passes two synchroniser flops,
 // the first raising bias_en and the second giving clk_en. A 5-bit counter then holds the preset
-// for 32 CLK cycles after clk_en, releases it on a rising CLK edge and closes the clock gate again.
+// for 32 CLK cycles after bias_en, releases it on a rising CLK edge (the start of phase 1) and
+// closes the clock gate again.
 module scrib_seq (
   input  logic clk,
   input  logic en,
@@ -33,14 +34,14 @@ module scrib_seq (
   end
 
   // preset counter
-  // The count reaches 31 on the 31st edge after clk_en, and the next edge sets released. Until
-  // clk_en the count holds its cleared value, so the end of the reset can't disturb it.
+  // The count reaches 31 on the 31st edge after bias_en, and the next edge sets released. Until
+  // bias_en the count holds its cleared value, so the end of the reset can't disturb it.
   always_ff @(posedge gated_clk or negedge en) begin
     if (!en) begin
       count <= '0;
       released <= 1'b0;
     end else begin
-      if (en_sync)
+      if (en_meta)
         count <= count + 5'd1;
       released <= released | (&count);
     end

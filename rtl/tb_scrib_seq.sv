@@ -102,8 +102,8 @@ module tb_scrib_seq;
     check(clk_en === 1'b1 && bias_en === 1'b1 && preset === 1'b0, $sformatf("%s: run outputs", where));
     check(clk_en_edge - start_edge == 2,
           $sformatf("%s: clk_en after %0d edges", where, clk_en_edge - start_edge));
-    check(preset_edge - clk_en_edge == 32,
-          $sformatf("%s: preset released %0d cycles after clk_en", where, preset_edge - clk_en_edge));
+    check(preset_edge - start_edge == 33,
+          $sformatf("%s: preset released on edge %0d after EN", where, preset_edge - start_edge));
   endtask
 
   // EN high for less than a period or two, which must leave the preset on
@@ -184,8 +184,10 @@ module tb_scrib_seq;
     @(posedge clk);
     en = 1'b1;
     wait (clk_en === 1'b1);
-    repeat (31) @(posedge clk);
-    #(PERIOD - 0.05) en = 1'b0;
+    repeat (30) @(posedge clk);
+    #(PERIOD - 0.05);
+    check(preset === 1'b1 && clk_en === 1'b1, "preset held up to the release edge");
+    en = 1'b0;
     #0.01 check_powerdown("EN low just before release");
     #1 check(preset === 1'b1, "preset stayed asserted");
 

@@ -10,8 +10,9 @@ vclk clksrc 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 50n 
 rclk clksrc clk 50
 
 * enable pin, 1 kohm
-* rises mid-cycle, falls mid-count and rises again 50 ps before a rising CLK edge
-venable ensrc 0 pwl(0 0 53.3n 0 53.4n {vdd} 200n {vdd} 200.1n 0 224.85n 0 224.95n {vdd})
+* rises mid-cycle, falls mid-count, rises again 50 ps before a rising CLK edge and falls after
+* the release
+venable ensrc 0 pwl(0 0 53.3n 0 53.4n {vdd} 200n {vdd} 200.1n 0 224.85n 0 224.95n {vdd} 660n {vdd} 660.1n 0)
 renable ensrc en 1k
 
 xdut clk en bias_en clk_en preset vdd vss scrib_seq
@@ -24,8 +25,9 @@ cl_clk_en clk_en 0 10f
 cl_preset preset 0 20f
 
 .control
-save v(en) v(preset) v(clk_en) v(bias_en) v(vdd) i(vdd)
-tran 500p 650n
+save v(en) v(clk) v(preset) v(clk_en) v(bias_en) v(vdd) i(vdd)
+save v(xdut.bias_en_logic) v(xdut.clk_en_logic) v(xdut.preset_logic)
+tran 500p 700n
 
 let supply = mean(v(vdd))
 let half = supply/2
@@ -35,6 +37,66 @@ let ten = -1
 let tpre = -1
 meas tran ten when v(en)=$&half rise=2
 meas tran tpre when v(preset)=$&half fall=1
+
+* edges at the output buffer inputs, for the event model's bridges
+* Rising bias_en and clk_en and the falling preset are taken on the wake after the mid-count reset
+* and timed from the CLK edge that launched them, which is a whole number of periods after the
+* first running edge. The others are taken on the last EN fall and timed from it.
+let lo = 0.1*supply
+let hi = 0.9*supply
+let clk_first = -1
+let en_off = -1
+let bias_rise_lo = -1
+let bias_rise_hi = -1
+let bias_rise_mid = -1
+let bias_fall_hi = -1
+let bias_fall_lo = -1
+let bias_fall_mid = -1
+let clk_en_rise_lo = -1
+let clk_en_rise_hi = -1
+let clk_en_rise_mid = -1
+let clk_en_fall_hi = -1
+let clk_en_fall_lo = -1
+let clk_en_fall_mid = -1
+let preset_fall_hi = -1
+let preset_fall_lo = -1
+let preset_fall_mid = -1
+let preset_rise_lo = -1
+let preset_rise_hi = -1
+let preset_rise_mid = -1
+meas tran clk_first when v(clk)=$&half rise=2
+meas tran en_off when v(en)=$&half fall=2
+meas tran bias_rise_lo when v(xdut.bias_en_logic)=$&lo rise=2
+meas tran bias_rise_hi when v(xdut.bias_en_logic)=$&hi rise=2
+meas tran bias_rise_mid when v(xdut.bias_en_logic)=$&half rise=2
+meas tran bias_fall_hi when v(xdut.bias_en_logic)=$&hi fall=2
+meas tran bias_fall_lo when v(xdut.bias_en_logic)=$&lo fall=2
+meas tran bias_fall_mid when v(xdut.bias_en_logic)=$&half fall=2
+meas tran clk_en_rise_lo when v(xdut.clk_en_logic)=$&lo rise=2
+meas tran clk_en_rise_hi when v(xdut.clk_en_logic)=$&hi rise=2
+meas tran clk_en_rise_mid when v(xdut.clk_en_logic)=$&half rise=2
+meas tran clk_en_fall_hi when v(xdut.clk_en_logic)=$&hi fall=2
+meas tran clk_en_fall_lo when v(xdut.clk_en_logic)=$&lo fall=2
+meas tran clk_en_fall_mid when v(xdut.clk_en_logic)=$&half fall=2
+meas tran preset_fall_hi when v(xdut.preset_logic)=$&hi fall=1
+meas tran preset_fall_lo when v(xdut.preset_logic)=$&lo fall=1
+meas tran preset_fall_mid when v(xdut.preset_logic)=$&half fall=1
+meas tran preset_rise_lo when v(xdut.preset_logic)=$&lo rise=1
+meas tran preset_rise_hi when v(xdut.preset_logic)=$&hi rise=1
+meas tran preset_rise_mid when v(xdut.preset_logic)=$&half rise=1
+let edges_found = 1
+if clk_first < 0 | en_off < 0 | bias_rise_lo < 0 | bias_rise_hi < 0 | bias_rise_mid < 0
+  let edges_found = 0
+end
+if bias_fall_hi < 0 | bias_fall_lo < 0 | bias_fall_mid < 0 | clk_en_rise_lo < 0 | clk_en_rise_hi < 0
+  let edges_found = 0
+end
+if clk_en_rise_mid < 0 | clk_en_fall_hi < 0 | clk_en_fall_lo < 0 | clk_en_fall_mid < 0 | preset_fall_hi < 0
+  let edges_found = 0
+end
+if preset_fall_lo < 0 | preset_fall_mid < 0 | preset_rise_lo < 0 | preset_rise_hi < 0 | preset_rise_mid < 0
+  let edges_found = 0
+end
 
 * output levels in power-down, mid-count, after the reset and after the release
 meas tran pd_bias find v(bias_en) at=40n
@@ -71,8 +133,42 @@ if count_clk_en < high | count_preset < high | run_bias < high | run_clk_en < hi
   let ok = 0
 end
 if ok = 1
+  let preset_release_ns = (tpre - ten)*1e9
   let preset_release_cycles = (tpre - ten)/10n
+  echo "preset_release_ns = $&preset_release_ns"
   echo "preset_release_cycles = $&preset_release_cycles"
+end
+if edges_found = 0
+  echo "error: an output buffer input edge was not found"
+end
+if ok = 1 & edges_found = 1
+  let bias_en_rise_ps = (bias_rise_hi - bias_rise_lo)*1e12
+  let bias_en_fall_ps = (bias_fall_lo - bias_fall_hi)*1e12
+  let clk_en_rise_ps = (clk_en_rise_hi - clk_en_rise_lo)*1e12
+  let clk_en_fall_ps = (clk_en_fall_lo - clk_en_fall_hi)*1e12
+  let preset_rise_ps = (preset_rise_hi - preset_rise_lo)*1e12
+  let preset_fall_ps = (preset_fall_lo - preset_fall_hi)*1e12
+  let clk_bias = clk_first + 10n*floor((bias_rise_mid - clk_first)/10n)
+  let clk_clk_en = clk_first + 10n*floor((clk_en_rise_mid - clk_first)/10n)
+  let clk_preset = clk_first + 10n*floor((preset_fall_mid - clk_first)/10n)
+  let bias_en_rise_delay_ps = (bias_rise_mid - clk_bias)*1e12
+  let bias_en_fall_delay_ps = (bias_fall_mid - en_off)*1e12
+  let clk_en_rise_delay_ps = (clk_en_rise_mid - clk_clk_en)*1e12
+  let clk_en_fall_delay_ps = (clk_en_fall_mid - en_off)*1e12
+  let preset_rise_delay_ps = (preset_rise_mid - en_off)*1e12
+  let preset_fall_delay_ps = (preset_fall_mid - clk_preset)*1e12
+  echo "bias_en_rise_ps = $&bias_en_rise_ps"
+  echo "bias_en_fall_ps = $&bias_en_fall_ps"
+  echo "clk_en_rise_ps = $&clk_en_rise_ps"
+  echo "clk_en_fall_ps = $&clk_en_fall_ps"
+  echo "preset_rise_ps = $&preset_rise_ps"
+  echo "preset_fall_ps = $&preset_fall_ps"
+  echo "bias_en_rise_delay_ps = $&bias_en_rise_delay_ps"
+  echo "bias_en_fall_delay_ps = $&bias_en_fall_delay_ps"
+  echo "clk_en_rise_delay_ps = $&clk_en_rise_delay_ps"
+  echo "clk_en_fall_delay_ps = $&clk_en_fall_delay_ps"
+  echo "preset_rise_delay_ps = $&preset_rise_delay_ps"
+  echo "preset_fall_delay_ps = $&preset_fall_delay_ps"
 end
 let ioff_na = -ioff_low*1e9
 if -ioff_high*1e9 > ioff_na
