@@ -13,7 +13,7 @@
 * launched by CLK, the others by EN low. A rising EN wakes the sequencer on a CLK edge only if it
 * leads that edge by the setup time.
 *                                 ss       tt       ff
-.param en_setup           = {seq_pick(SS,       212.5p,  162.5p)}
+.param en_setup           = {seq_pick(262.5p,   212.5p,  162.5p)}
 .param bias_en_rise_edge  = {seq_pick(63.1p,    55.4p,   46.0p)}
 .param bias_en_rise_delay = {seq_pick(513.4p,   375.7p,  282.2p)}
 .param bias_en_fall_edge  = {seq_pick(50.4p,    42.3p,   37.1p)}
