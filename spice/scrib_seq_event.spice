@@ -14,18 +14,18 @@
 * leads that edge by the setup time.
 *                                 ss       tt       ff
 .param en_setup           = {seq_pick(262.5p,   212.5p,  162.5p)}
-.param bias_en_rise_edge  = {seq_pick(63.1p,    55.4p,   46.0p)}
-.param bias_en_rise_delay = {seq_pick(513.4p,   375.7p,  282.2p)}
-.param bias_en_fall_edge  = {seq_pick(50.4p,    42.3p,   37.1p)}
-.param bias_en_fall_delay = {seq_pick(330.5p,   241.8p,  186.7p)}
-.param clk_en_rise_edge   = {seq_pick(169.8p,   138.9p,  110.5p)}
-.param clk_en_rise_delay  = {seq_pick(563.9p,   416.1p,  315.1p)}
-.param clk_en_fall_edge   = {seq_pick(121.1p,   99.4p,   91.3p)}
-.param clk_en_fall_delay  = {seq_pick(371.2p,   274.4p,  214.9p)}
-.param preset_rise_edge   = {seq_pick(53.1p,    44.8p,   38.4p)}
-.param preset_rise_delay  = {seq_pick(394.7p,   289.1p,  223.3p)}
-.param preset_fall_edge   = {seq_pick(50.0p,    41.6p,   36.6p)}
-.param preset_fall_delay  = {seq_pick(583.6p,   425.4p,  319.9p)}
+.param bias_en_rise_edge  = {seq_pick(185.4p,   150.5p,  119.4p)}
+.param bias_en_rise_delay = {seq_pick(568.3p,   420.4p,  317.8p)}
+.param bias_en_fall_edge  = {seq_pick(126.2p,   104.1p,  95.1p)}
+.param bias_en_fall_delay = {seq_pick(373.8p,   276.7p,  216.8p)}
+.param clk_en_rise_edge   = {seq_pick(53.3p,    44.3p,   37.7p)}
+.param clk_en_rise_delay  = {seq_pick(507.5p,   370.8p,  279.0p)}
+.param clk_en_fall_edge   = {seq_pick(45.3p,    38.2p,   34.2p)}
+.param clk_en_fall_delay  = {seq_pick(326.7p,   239.0p,  184.2p)}
+.param preset_rise_edge   = {seq_pick(51.8p,    45.2p,   38.5p)}
+.param preset_rise_delay  = {seq_pick(394.4p,   289.1p,  223.3p)}
+.param preset_fall_edge   = {seq_pick(49.9p,    42.0p,   36.6p)}
+.param preset_fall_delay  = {seq_pick(583.6p,   425.5p,  319.9p)}
 
 * input bridges at half the supply
 * The rising EN is held back by the setup time, because the kit's cell models have none and

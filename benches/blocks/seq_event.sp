@@ -51,6 +51,12 @@ let clk_en_rise = -1
 let ev_clk_en_rise = -1
 let release = -1
 let ev_release = -1
+let bias_fall = -1
+let ev_bias_fall = -1
+let clk_en_fall = -1
+let ev_clk_en_fall = -1
+let preset_rise = -1
+let ev_preset_rise = -1
 meas tran ten when v(en)=$&half rise=2
 meas tran bias_rise when v(bias_en)=$&half rise=2
 meas tran ev_bias_rise when v(ev_bias_en)=$&half rise=2
@@ -58,22 +64,42 @@ meas tran clk_en_rise when v(clk_en)=$&half rise=2
 meas tran ev_clk_en_rise when v(ev_clk_en)=$&half rise=2
 meas tran release when v(preset)=$&half fall=1
 meas tran ev_release when v(ev_preset)=$&half fall=1
+meas tran bias_fall when v(bias_en)=$&half td=600n fall=1
+meas tran ev_bias_fall when v(ev_bias_en)=$&half td=600n fall=1
+meas tran clk_en_fall when v(clk_en)=$&half td=600n fall=1
+meas tran ev_clk_en_fall when v(ev_clk_en)=$&half td=600n fall=1
+meas tran preset_rise when v(preset)=$&half td=600n rise=1
+meas tran ev_preset_rise when v(ev_preset)=$&half td=600n rise=1
 
 * figures
+* An unknown output comes out of its bridge at half the supply, so every output that leaves its
+* rail while EN is low counts as not known.
+let unknown = 0
 let ok = 1
 if pd_bias_max > low | pd_clk_en_max > low | pd_preset_min < high
   echo "error: event model outputs are not at their rails after power-up"
-  let ok = 0
+  let unknown = unknown + (pd_bias_max > low) + (pd_clk_en_max > low) + (pd_preset_min < high)
 end
 if off_bias_max > low | off_clk_en_max > low | off_preset_min < high
   echo "error: event model outputs are not at their rails after the mid-count reset"
-  let ok = 0
+  let unknown = unknown + (off_bias_max > low) + (off_clk_en_max > low) + (off_preset_min < high)
 end
 if end_bias_max > low | end_clk_en_max > low | end_preset_min < high
   echo "error: event model outputs are not at their rails after the release"
+  let unknown = unknown + (end_bias_max > low) + (end_clk_en_max > low) + (end_preset_min < high)
+end
+echo "event_unknown_outputs = $&unknown"
+if unknown > 0
   let ok = 0
 end
+let edges = 1
 if ten < 0 | bias_rise < 0 | ev_bias_rise < 0 | clk_en_rise < 0 | ev_clk_en_rise < 0 | release < 0 | ev_release < 0
+  let edges = 0
+end
+if bias_fall < 0 | ev_bias_fall < 0 | clk_en_fall < 0 | ev_clk_en_fall < 0 | preset_rise < 0 | ev_preset_rise < 0
+  let edges = 0
+end
+if edges = 0
   echo "error: an edge was not found"
   let ok = 0
 end
@@ -88,6 +114,12 @@ if ok = 1
   echo "release_error_ps = $&release_error_ps"
   echo "bias_en_error_ps = $&bias_en_error_ps"
   echo "clk_en_error_ps = $&clk_en_error_ps"
+  let bias_en_off_error_ps = (ev_bias_fall - bias_fall)*1e12
+  let clk_en_off_error_ps = (ev_clk_en_fall - clk_en_fall)*1e12
+  let preset_off_error_ps = (ev_preset_rise - preset_rise)*1e12
+  echo "bias_en_off_error_ps = $&bias_en_off_error_ps"
+  echo "clk_en_off_error_ps = $&clk_en_off_error_ps"
+  echo "preset_off_error_ps = $&preset_off_error_ps"
 end
 rusage time
 .endc
