@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy sequencer-share clean
 
 all: netlists
 
@@ -49,12 +49,16 @@ response: deps netlists
 test: deps netlists logic-test
 	$(PYTHON) -m pytest -q tests
 
-logic-test:
+# the sequencer's testbench on the RTL and on the netlist that Yosys maps to the kit's cells
+logic-test: build/scrib_seq.v
 	mkdir -p build/logic
-	$(IVERILOG) -o build/logic/tb_scrib_seq rtl/tb_scrib_seq.sv rtl/scrib_seq.sv \
-	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/iverilog.log
-	vvp -n build/logic/tb_scrib_seq | tee build/logic/tb.log
-	grep -q "^failures = 0$$" build/logic/tb.log
+	for source in rtl/scrib_seq.sv build/scrib_seq.v; do \
+	  view=$${source%%/*}; \
+	  $(IVERILOG) -o build/logic/tb_$$view rtl/tb_scrib_seq.sv $$source \
+	    $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/iverilog_$$view.log || exit 1; \
+	  vvp -n build/logic/tb_$$view | tee build/logic/tb_$$view.log; \
+	  grep -q "^failures = 0$$" build/logic/tb_$$view.log || exit 1; \
+	done
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
@@ -88,6 +92,9 @@ crossings: netlists
 
 accuracy: netlists
 	$(PYTHON) -m scrib.records accuracy
+
+sequencer-share: netlists
+	$(PYTHON) -m scrib.records sequencer_share
 
 clean:
 	rm -rf build

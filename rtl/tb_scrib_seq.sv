@@ -1,4 +1,5 @@
-// Self-checking testbench of scrib_seq
+// Self-checking testbench of scrib_seq, for the RTL and the mapped netlist alike, so it probes only
+// the nets that both keep (gated_clk, count, released)
 `timescale 1ns/1ps
 
 module tb_scrib_seq;
@@ -80,8 +81,7 @@ module tb_scrib_seq;
     @(posedge clk);
     #(offset) en = 1'b0;
     #0.01 check_powerdown(where);
-    check(dut.count === 5'd0 && dut.released === 1'b0 && dut.en_meta === 1'b0,
-          $sformatf("%s: flops cleared", where));
+    check(dut.count === 5'd0 && dut.released === 1'b0, $sformatf("%s: flops cleared", where));
     powerdown_clocks = 0;
     repeat (3) @(posedge clk);
     #1 check_powerdown({where, ", clocked"});
@@ -121,6 +121,17 @@ module tb_scrib_seq;
     if (width < PERIOD)
       check(clk_en_rises == 0, $sformatf("%s: clk_en rose", where));
   endtask
+
+  // watchdog
+  // A fault that keeps clk_en low would leave the waits for it hanging, so the run stops at 100 us
+  // (the whole sequence takes 42.3 us).
+  initial begin
+    #100000;
+    failures++;
+    $display("FAIL %0t: testbench stuck", $time);
+    $display("failures = %0d", failures);
+    $fatal(1, "scrib_seq testbench failed");
+  end
 
   initial begin
     // offsets from a rising CLK edge, a coarse sweep plus points 10 ps and 50 ps from each edge
