@@ -5,21 +5,20 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 .param held = 0.1
 * EN rises at 0.2 us, once the power-up has settled
 ven en 0 pwl(0 0 200n 0 200.1n {vdd})
-vsrc src 0 {0.6 + held}
+
+* settled reference from the same run
+* The event model's Icarus run can't be started twice in one ngspice process, so there is no
+* companion run. IN returns to the common mode 2.6 us after EN, and the output's level 1.2 to
+* 1.5 us later, within about 0.3 mV of its end value, is the reference.
+.param t_return = 2800n
+vsrc src 0 pwl(0 {0.6 + held} {t_return} {0.6 + held} {t_return + 0.1n} 0.6)
 
 .control
-save v(xdut.phi1) v(out) v(en)
+save v(xdut.phi1) v(out) v(en) v(src)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2.8u 0 0.2n uic
-wrdata wake_held.txt v(xdut.phi1) v(out) v(en)
-
-* companion run at the common mode gives the settled reference. It stops 1.3 us after EN: its
-* output is then within about 1 mV of its end value, which moves the 1 mV band by about 1 %.
-alterparam held = 0
-reset
-tran 0.1n 1.5u 0 0.2n uic
-wrdata wake_rest.txt v(xdut.phi1) v(out) v(en)
+tran 0.1n 4.3u 0 0.2n uic
+wrdata wake.txt v(xdut.phi1) v(out) v(en) v(src)
 rusage time
 .endc
 .end

@@ -153,25 +153,31 @@ def hd3(folder, tone=390.625e3, periods=1):
 
 
 def wake(folder):
-    """Settling of OUT after EN with 100 mV held at IN; the companion run at the common mode sets
-    the band, 1 % of the difference of the two settled outputs."""
-    columns = ["phi1", "out", "en"]
-    held = read_record(folder / "wake_held.txt", columns)
-    rest = read_record(folder / "wake_rest.txt", columns)
-    enable = measure.crossings(held["time"], held["en"], 0.5 * np.max(held["en"]), rising=True)
+    """Settling of OUT after EN with 100 mV held at IN. IN then returns to the common mode in the
+    same run, and the band is 1 % of the difference of the two settled outputs."""
+    record = read_record(folder / "wake.txt", ["phi1", "out", "en", "src"])
+    enable = measure.crossings(record["time"], record["en"], 0.5 * np.max(record["en"]), rising=True)
     if enable.size != 1:
         raise MeasurementError(f"expected one rising EN, found {enable.size}")
-    ends = phase1_ends(held)
-    output = sampled(held, "out", ends)
-    final = np.mean(output[ends > ends[-1] - 0.3e-6])
-    # the companion run is shorter; its level is the mean of its own last 0.3 us
-    rest_ends = phase1_ends(rest)
-    if rest_ends[-1] < enable[0] + 1e-6:
-        raise MeasurementError(f"companion run ends {(rest_ends[-1] - enable[0]) * 1e6:.2f} us after EN, need 1 us")
-    step = final - np.mean(sampled(rest, "out", rest_ends)[rest_ends > rest_ends[-1] - 0.3e-6])
+    level = 0.5 * (np.max(record["src"]) + np.min(record["src"]))
+    returns = measure.crossings(record["time"], record["src"], level, rising=False)
+    if returns.size != 1:
+        raise MeasurementError(f"expected IN to return to the common mode once, found {returns.size}")
+    ends = phase1_ends(record)
+    held_ends = ends[ends < returns[0]]
+    output = sampled(record, "out", held_ends)
+    final = np.mean(output[held_ends > held_ends[-1] - 0.3e-6])
+
+    # the reference is the mean of the last 0.3 us, which must start 1.2 us after IN returns
+    rest_ends = ends[ends > returns[0]]
+    if rest_ends.size < 2 or rest_ends[-1] < returns[0] + 1.5e-6:
+        last = rest_ends[-1] if rest_ends.size else returns[0]
+        raise MeasurementError(f"record ends {(last - returns[0]) * 1e6:.2f} us after IN returns, need 1.5 us")
+    rest = np.mean(sampled(record, "out", rest_ends)[rest_ends > rest_ends[-1] - 0.3e-6])
+    step = final - rest
     if abs(step) < 0.02:
         raise MeasurementError(f"held and rest outputs differ by only {step * 1e3:.2f} mV")
-    settled = measure.settle_time(ends, output, final, 0.01 * abs(step), start=enable[0], hold=0.5e-6)
+    settled = measure.settle_time(held_ends, output, final, 0.01 * abs(step), start=enable[0], hold=0.5e-6)
     emit({"settle_us": settled * 1e6, "step_mv": step * 1e3})
 
 

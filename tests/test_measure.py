@@ -184,22 +184,28 @@ def test_missing_or_garbled_record_fails(tmp_path):
 
 
 def test_wake_settling_from_records(tmp_path):
-    # a step that settles with a 0.2 us time constant after 0.4 us of preset
+    # a step that settles with a 0.2 us time constant after 0.4 us of preset, and IN back at the
+    # common mode from 2.6 us
     period = 1e-8
-    time = np.arange(0, 2.6e-6, period / 20)
+    time = np.arange(0, 4.2e-6, period / 20)
     within = np.mod(time, period) / period
     phi1 = 1.2 * np.clip(np.minimum(within - 0.02, 0.48 - within) / 0.01, 0, 1)
     rising = np.where(time > 0.4e-6, 1 - np.exp(-(time - 0.4e-6) / 0.2e-6), 0.0)
+    falling = np.where(time > 2.6e-6, 1 - np.exp(-(time - 2.6e-6) / 0.2e-6), 0.0)
     enable = np.where(time > 0.1e-6, 1.2, 0.0)
-    # the companion run at the common mode is shorter, as in the bench
-    for name, level, end in (("wake_held.txt", 0.1, 2.6e-6), ("wake_rest.txt", 0.0, 2.3e-6)):
-        out = 0.6 * rising + level * rising
+    source = np.where(time > 2.6e-6, 0.6, 0.7)
+    out = 0.7 * rising - 0.1 * falling
+    path = tmp_path / "wake.txt"
+
+    def write(end):
         kept = time < end
-        rows = "\n".join(f"{a:.12e} {b:.6e} {c:.9e} {d:.3f}"
-                         for a, b, c, d in zip(time[kept], phi1[kept], out[kept], enable[kept]))
-        (tmp_path / name).write_text("time v(phi1) v(out) v(en)\n" + rows + "\n")
+        rows = "\n".join(f"{a:.12e} {b:.6e} {c:.9e} {d:.3f} {e:.3f}" for a, b, c, d, e
+                         in zip(time[kept], phi1[kept], out[kept], enable[kept], source[kept]))
+        path.write_text("time v(phi1) v(out) v(en) v(src)\n" + rows + "\n")
+
     import contextlib
     import io
+    write(4.2e-6)
     buffer = io.StringIO()
     with contextlib.redirect_stdout(buffer):
         post.wake(tmp_path)
@@ -208,11 +214,15 @@ def test_wake_settling_from_records(tmp_path):
     assert float(figures["settle_us"]) == pytest.approx(0.3 + 0.2 * math.log(700), abs=0.02)
     assert float(figures["step_mv"]) == pytest.approx(100, abs=0.5)
 
-    # a companion run that stops within 1 us of EN gives no settled level
-    lines = (tmp_path / "wake_rest.txt").read_text().splitlines()
-    kept = [line for line in lines[1:] if float(line.split()[0]) < 1.0e-6]
-    (tmp_path / "wake_rest.txt").write_text("\n".join(lines[:1] + kept) + "\n")
-    with pytest.raises(MeasurementError, match="companion run ends"):
+    # a record that stops within 1.5 us of the return gives no settled reference
+    write(3.6e-6)
+    with pytest.raises(MeasurementError, match="after IN returns"):
+        post.wake(tmp_path)
+
+    # IN held through the whole record
+    source[:] = 0.7
+    write(4.2e-6)
+    with pytest.raises(MeasurementError, match="return to the common mode"):
         post.wake(tmp_path)
 
 
