@@ -64,7 +64,7 @@ signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches at typical, while designing
-BLOCK_BENCHES = amp bias bsw clkgen seq seq_event
+BLOCK_BENCHES = amp bias bsw clkgen seq seq_event seq_setup
 blocks: netlists
 	for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench $(TYPICAL) --out build/signoff/blocks_$$bench || exit 1; \

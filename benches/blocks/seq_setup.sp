@@ -108,14 +108,43 @@ if woke7 < half
   let missed = missed + 1
 end
 let setup_ps = 125 + (missed - 0.5)*25
+
+* The count means a setup time only if every copy that woke led the edge by more than every copy
+* that missed it.
+let out_of_order = 0
+if woke0 > half & woke1 < half
+  let out_of_order = 1
+end
+if woke1 > half & woke2 < half
+  let out_of_order = 1
+end
+if woke2 > half & woke3 < half
+  let out_of_order = 1
+end
+if woke3 > half & woke4 < half
+  let out_of_order = 1
+end
+if woke4 > half & woke5 < half
+  let out_of_order = 1
+end
+if woke5 > half & woke6 < half
+  let out_of_order = 1
+end
+if woke6 > half & woke7 < half
+  let out_of_order = 1
+end
 let woke_last = 0
 if woke7 > half
   let woke_last = 1
 end
-if woke_last = 1 & missed > 0
-  echo "en_setup_ps = $&setup_ps"
+if out_of_order = 1
+  echo "error: a copy woke on the edge while a copy with a longer lead missed it"
 else
-  echo "error: the setup time lies outside the range of the copies"
+  if woke_last = 1 & missed > 0
+    echo "en_setup_ps = $&setup_ps"
+  else
+    echo "error: the setup time lies outside the range of the copies"
+  end
 end
 rusage time
 .endc
