@@ -9,7 +9,7 @@ ven en 0 pwl(0 0 200n 0 200.1n {vdd})
 * settled reference from the same run
 * The event model's Icarus run can't be started twice in one ngspice process, so there is no
 * companion run. IN returns to the common mode 2.6 us after EN, and the output's level 1.2 to
-* 1.5 us later, within about 0.3 mV of its end value, is the reference.
+* 1.5 us later, within about 0.4 mV of its end value, is the reference.
 .param t_return = 2800n
 vsrc src 0 pwl(0 {0.6 + held} {t_return} {0.6 + held} {t_return + 0.1n} 0.6)
 

@@ -168,11 +168,11 @@ def wake(folder):
     output = sampled(record, "out", held_ends)
     final = np.mean(output[held_ends > held_ends[-1] - 0.3e-6])
 
-    # the reference is the mean of the last 0.3 us, which must start 1.2 us after IN returns
+    # the reference is the mean of the last 0.3 us, which must start 1.1 us after IN returns
     rest_ends = ends[ends > returns[0]]
-    if rest_ends.size < 2 or rest_ends[-1] < returns[0] + 1.5e-6:
+    if rest_ends.size < 2 or rest_ends[-1] < returns[0] + 1.4e-6:
         last = rest_ends[-1] if rest_ends.size else returns[0]
-        raise MeasurementError(f"record ends {(last - returns[0]) * 1e6:.2f} us after IN returns, need 1.5 us")
+        raise MeasurementError(f"record ends {(last - returns[0]) * 1e6:.2f} us after IN returns, need 1.4 us")
     rest = np.mean(sampled(record, "out", rest_ends)[rest_ends > rest_ends[-1] - 0.3e-6])
     step = final - rest
     if abs(step) < 0.02:

@@ -214,7 +214,7 @@ def test_wake_settling_from_records(tmp_path):
     assert float(figures["settle_us"]) == pytest.approx(0.3 + 0.2 * math.log(700), abs=0.02)
     assert float(figures["step_mv"]) == pytest.approx(100, abs=0.5)
 
-    # a record that stops within 1.5 us of the return gives no settled reference
+    # a record that stops within 1.4 us of the return gives no settled reference
     write(3.6e-6)
     with pytest.raises(MeasurementError, match="after IN returns"):
         post.wake(tmp_path)
