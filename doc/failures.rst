@@ -127,6 +127,13 @@ Event model woke a cycle early
    (no setup time) took and the transistor clock gate missed. The seq_setup bench finds the setup
    time at each corner (212.5 ps at tt), and the event model's EN bridge delays a rising EN by it.
 
+Testbench hung on a reset fault
+   With the release flop left out of the reset (the planted fault of the logic tests), the
+   testbench never finished. The release then closed the clock gate for good, so clk_en never
+   rose and the wait for it never ended. A watchdog now fails the run at 100 us of simulated
+   time (the sequence takes 42.3 us), and the planted fault reports unknown outputs from the
+   first reset on.
+
 Whole circuit
 -------------
 
@@ -197,3 +204,14 @@ Simulator tolerance in the impulse figures
    integrate every Newton error of reltol 1e-4. The baseline-check record shows 1 % of f3db
    between reltol 1e-4 and 1e-5. CI keeps 1e-4 for its run time, and the figures are read with
    that error in mind.
+
+Wake companion run void with the event model
+   The first wake run at tt with the event model gave no figure. After reset, the companion run's
+   d_cosim instance found its Icarus run finished ("This VVP simulation has already run and can
+   not be reused") and came up with no inputs or outputs, so its record was void. A VVP run
+   can't be started twice in one ngspice process. The settled reference now comes from the same
+   run, in which IN returns to the common mode 2.6 us after EN and the output's level over the
+   record's last 0.3 us, 1.2 to 1.5 us later, is the reference. It is within about 0.4 mV of its
+   end value, and the single 4.3 us record costs what the two runs did. The measurement first
+   asked for 1.5 us after the return and refused the run, because the last phase-1 end falls a
+   fraction of a period short of the record's end. It asks for 1.4 us now.
