@@ -215,3 +215,18 @@ Wake companion run void with the event model
    end value, and the single 4.3 us record costs what the two runs did. The measurement first
    asked for 1.5 us after the return and refused the run, because the last phase-1 end falls a
    fraction of a period short of the record's end. It asks for 1.4 us now.
+
+Event model runs at twice the cost of fixed sources (open)
+   In the 400 ns wake-up of the whole circuit at tt (runs/sequencer_share.csv), the event model
+   took 45 s of CPU against 20 s with fixed sources in place of the sequencer and 96 s with its
+   transistors. ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device,
+   which tightens the step control of every analog node. With the control variable xtrtol set
+   to 7 the same run took 22 s and read the same release time and current. The event benches
+   still run at trtol 1, because their accuracy at trtol 7 has not been checked against the
+   references.
+
+Supply and wake benches over their CPU budgets (open)
+   At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
+   with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
+   transistors, which the bench keeps because their current and the preset's release are part of
+   its figures.
