@@ -221,9 +221,10 @@ Event model runs at twice the cost of fixed sources (open)
    took 45 s of CPU against 20 s with fixed sources in place of the sequencer and 96 s with its
    transistors. ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device,
    which tightens the step control of every analog node. With the control variable xtrtol set
-   to 7 the same run took 22 s and read the same release time and current. The event benches
-   still run at trtol 1, because their accuracy at trtol 7 has not been checked against the
-   references.
+   to 7 the same run took 22 s and read the same release time and current, and the wake bench
+   at tt took 5.0 CPU minutes instead of 7.9 and read 1.185 us instead of 1.175 us (one clock
+   period). The event benches still run at trtol 1, because their accuracy at trtol 7 has not
+   been checked against the references.
 
 Supply and wake benches over their CPU budgets (open)
    At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
