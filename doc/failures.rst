@@ -127,6 +127,13 @@ Event model woke a cycle early
    (no setup time) took and the transistor clock gate missed. The seq_setup bench finds the setup
    time at each corner (212.5 ps at tt), and the event model's EN bridge delays a rising EN by it.
 
+Testbench hung on a reset fault
+   With the release flop left out of the reset (the planted fault of the logic tests), the
+   testbench never finished. The release then closed the clock gate for good, so clk_en never
+   rose and the wait for it never ended. A watchdog now fails the run at 100 us of simulated
+   time (the sequence takes 42.3 us), and the planted fault reports unknown outputs from the
+   first reset on.
+
 Whole circuit
 -------------
 
@@ -197,3 +204,30 @@ Simulator tolerance in the impulse figures
    integrate every Newton error of reltol 1e-4. The baseline-check record shows 1 % of f3db
    between reltol 1e-4 and 1e-5. CI keeps 1e-4 for its run time, and the figures are read with
    that error in mind.
+
+Wake companion run void with the event model
+   The first wake run at tt with the event model gave no figure. After reset, the companion run's
+   d_cosim instance found its Icarus run finished ("This VVP simulation has already run and can
+   not be reused") and came up with no inputs or outputs, so its record was void. A VVP run
+   can't be started twice in one ngspice process. The settled reference now comes from the same
+   run, in which IN returns to the common mode 2.6 us after EN and the output's level over the
+   record's last 0.3 us, 1.2 to 1.5 us later, is the reference. It is within about 0.4 mV of its
+   end value, and the single 4.3 us record costs what the two runs did. The measurement first
+   asked for 1.5 us after the return and refused the run, because the last phase-1 end falls a
+   fraction of a period short of the record's end. It asks for 1.4 us now.
+
+Event model runs at twice the cost of fixed sources (open)
+   In the 400 ns wake-up of the whole circuit at tt (runs/sequencer_share.csv), the event model
+   took 45 s of CPU against 20 s with fixed sources in place of the sequencer and 96 s with its
+   transistors. ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device,
+   which tightens the step control of every analog node. With the control variable xtrtol set
+   to 7 the same run took 22 s and read the same release time and current, and the wake bench
+   at tt took 5.0 CPU minutes instead of 7.9 and read 1.185 us instead of 1.175 us (one clock
+   period). The event benches still run at trtol 1, because their accuracy at trtol 7 has not
+   been checked against the references.
+
+Supply and wake benches over their CPU budgets (open)
+   At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
+   with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
+   transistors, which the bench keeps because their current and the preset's release are part of
+   its figures.
