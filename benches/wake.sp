@@ -13,7 +13,10 @@ ven en 0 pwl(0 0 200n 0 200.1n {vdd})
 .param t_return = 2800n
 vsrc src 0 pwl(0 {0.6 + held} {t_return} {0.6 + held} {t_return + 0.1n} 0.6)
 
+* XSPICE drops trtol to 1 in a circuit with event-driven devices, which doubles the run for no
+* accuracy the impulse record can find, so the analog default of 7 is restored.
 .control
+set xtrtol=7
 save v(xdut.phi1) v(out) v(en) v(src)
 set wr_singlescale
 set wr_vecnames
