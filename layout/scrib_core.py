@@ -77,14 +77,107 @@ def preset(subckt):
     return block.finish(["vss", "preset", "a", "in", "b", "vdd"])
 
 
+def units(subckt):
+    """Unit capacitors of the array by capacitor, as the netlist lists them."""
+    parts = {}
+    for instance in subckt.instances:
+        if instance.model == "cap_cmim":
+            nets, sides = parts.setdefault(netlist.base_name(instance.name), (instance.nodes[:2], []))
+            sides.append(um(instance.params["w"]))
+    unit_side = parts["xcr1"][1][0]
+    return unit_side, parts
+
+
+def centroid(parts, columns, rows):
+    """Slots of a columns x rows grid, filled in point-symmetric pairs around its centre."""
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    slots = [(i, j) for i in range(columns) for j in range(rows)]
+    pairs = []
+    for slot in sorted(slots, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s)):
+        mirror = (columns - 1 - slot[0], rows - 1 - slot[1])
+        if not any(slot in pair for pair in pairs):
+            pairs.append((slot, mirror))
+    layout = {}
+
+    # the two branch capacitors share the pair nearest the centre, C2 takes the next
+    first = pairs.pop(0)
+    layout[first[0]], layout[first[1]] = ("xcr1", 0), ("xcr2", 0)
+    second = pairs.pop(0)
+    layout[second[0]] = ("xc2", 0)
+    layout[second[1]] = None
+    big = [name for name in ["xcb", "xc1"]]
+    counts = {name: len(parts[name][1]) for name in big}
+    need = {name: (counts[name] + 1) // 2 for name in big}
+    total = sum(need.values())
+    if total > len(pairs):
+        raise ValueError("capacitor array too small")
+
+    # spread the CB pairs evenly among the C1 pairs
+    cb_at = {int((k + 0.5) * total / need["xcb"]) for k in range(need["xcb"])}
+    placed = {name: 0 for name in big}
+    for index, pair in enumerate(pairs[:total]):
+        name = "xcb" if index in cb_at else "xc1"
+        for slot in pair:
+            if placed[name] < counts[name]:
+                layout[slot] = (name, placed[name])
+                placed[name] += 1
+            else:
+                layout[slot] = None
+    for pair in pairs[total:]:
+        for slot in pair:
+            layout[slot] = None
+    return layout
+
+
 def capacitors(subckt):
-    devices = instances(subckt)
-    block = Block("scrib_core_caps", ["vss", "r1", "r2", "a", "b", "out"])
-    x = 0.0
-    for name in ["xcr1", "xc2", "xcb", "xc1", "xcr2"]:
-        x = round(block.cmim(devices[name], x, block.top + 2.0)[0] + 3.0, 2)
-    block.x["n"] = block.x["p"] = x
-    return block.finish(["vss", "r1", "r2", "a", "b", "out"])
+    unit_side, parts = units(subckt)
+    inner = (6, 7)
+    layout = centroid(parts, *inner)
+    columns, rows = inner[0] + 2, inner[1] + 2
+    block = Block("scrib_core_caps", ["vss", "out", "a", "r1", "r2", "b"])
+    plate = max(max(sides) for _, sides in parts.values()) + 1.2
+    pitch_x, pitch_y = round(plate + 0.6, 3), round(plate + 2.5, 3)
+    base = block.top + 2.0
+    dummy = ("vss", "vss")
+    for column in range(columns):
+        for row in range(rows):
+            inner_slot = (column - 1, row - 1)
+            entry = layout.get(inner_slot) if 0 <= inner_slot[0] < inner[0] and 0 <= inner_slot[1] < inner[1] else None
+            if entry is None:
+                nets, side = dummy, unit_side
+            else:
+                nets, sides = parts[entry[0]]
+                side = sides[entry[1]]
+            x0, bottom = column * pitch_x, base + row * pitch_y
+            island_x = round(x0 + 0.35 + 0.5 * (3 + row), 3)
+            bottom_slots = [0, 1, 2] + list(range(12, 18))
+            bottom_x = round(x0 + 0.35 + 0.5 * bottom_slots[row], 3)
+            unit_cap(block, nets, side, unit_side, x0, bottom, island_x, bottom_x)
+    block.x["n"] = block.x["p"] = columns * pitch_x
+    return block.finish(["vss", "out", "a", "r1", "r2", "b"])
+
+
+def unit_cap(block, nets, side, unit_side, x0, bottom, island_x, bottom_x):
+    """One cap_cmim of the array, its top plate taken down through an island and both plates on Metal4."""
+    top_net, bottom_net = nets
+    side = round(side, 3)
+    cap = kit.pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u")
+    if side >= unit_side - 1e-6:
+        mim_x = x0 + 0.6
+    else:
+        mim_x = round(max(x0 + 0.6, min(island_x - side / 2, x0 + 0.6 + unit_side - side)), 3)
+    block.cell.add(gdstk.Reference(cap, (mim_x, bottom + 0.6)))
+    plate = kit.boxes(cap, "topmetal1")[0]
+    kit.rect(block.cell, "metal5", island_x - 0.31, bottom - 1.5, island_x + 0.31, bottom - 0.3)
+    kit.rect(block.cell, "topvia1", island_x - 0.21, bottom - 0.82, island_x + 0.21, bottom - 0.4)
+    kit.rect(block.cell, "topmetal1", island_x - 0.82, bottom - 1.24, island_x + 0.82, bottom + 0.6 + plate[1] + 0.1)
+    if side < unit_side - 1e-6:
+        # the trimmed plate reaches its via along the bottom margin
+        kit.rect(block.cell, "metal5", min(mim_x - 0.6, bottom_x - 0.2), bottom, max(mim_x + side + 0.6, bottom_x + 0.2), bottom + 0.6)
+    kit.via(block.cell, "metal4", island_x, bottom - 1.3)
+    block.stub(top_net, island_x, bottom - 1.3, layer="metal4")
+    kit.via(block.cell, "metal4", bottom_x, bottom + 0.3)
+    block.stub(bottom_net, bottom_x, bottom + 0.3, layer="metal4")
 
 
 def core(subckts):
@@ -99,19 +192,31 @@ def core(subckts):
     tracks = {net: 0.35 + kit.PITCH * index for index, net in enumerate(nets)}
     channel_top = 0.35 + kit.PITCH * len(nets)
     reach = {net: [] for net in nets}
+    rising = []
 
     def place(block, x, below, mapping):
         (bx0, by0), (bx1, by1) = block.cell.bounding_box()
         y = round((-1.0 - by1) if below else (channel_top + 1.0 - by0), 2)
-        x = round(x - bx0, 2) + bx0
-        cell.add(gdstk.Reference(block.cell, (round(x - bx0, 2), y)))
+        order = list(tracks)
+
+        # a block above moves right until none of its stubs crosses one from below
+        for _ in range(4000):
+            offset = round(x - bx0, 2)
+            clear = below or all(abs(offset + px - sx) >= 0.45 or order.index(mapping[port]) > index
+                                 for port, (px, py) in block.ports.items() for sx, index in rising)
+            if clear:
+                break
+            x += 0.05
+        cell.add(gdstk.Reference(block.cell, (offset, y)))
         for port, (px, py) in block.ports.items():
             net = mapping[port]
-            gx, gy = round(x - bx0 + px, 3), round(y + py, 3)
+            gx, gy = round(offset + px, 3), round(y + py, 3)
+            if below:
+                rising.append((gx, order.index(net)))
             kit.wire(cell, "metal4", gx, gy, gx, tracks[net])
             kit.via(cell, "metal3", gx, tracks[net], along="x")
             reach[net].append(gx)
-        return x + (bx1 - bx0) + 2.0
+        return offset + bx1 + 2.0
 
     x = 0.0
     for name in ["xs1", "xs2", "xs3", "xs4"]:

@@ -96,16 +96,24 @@ def measured_parasitics():
 
 
 def write_core(caps, path):
-    """Core netlist with the capacitor sides of caps."""
+    """Core netlist with the capacitors of caps, each as unit instances of CR1's side."""
     text = CORE.read_text()
+    unit_side = None
     for instance, field in CAPACITORS.items():
-        side = netlist.cmim_side(getattr(caps, field)) if getattr(caps, field) > 0 else None
-        if side is None or side < 1.5:
-            raise RuntimeError(f"{instance}: {getattr(caps, field) * 1e15:.1f} fF is below the smallest cap_cmim")
-        pattern = re.compile(rf"^({instance} \S+ \S+ cap_cmim) w=\S+ l=\S+", re.MULTILINE)
-        text, count = pattern.subn(rf"\1 w={side:.3f}u l={side:.3f}u", text)
-        if count != 1:
-            raise RuntimeError(f"{instance} not found once in the core")
+        value = getattr(caps, field)
+        if value <= 0 or netlist.cmim_side(value) < 1.5:
+            raise RuntimeError(f"{instance}: {value * 1e15:.1f} fF is below the smallest cap_cmim")
+        if unit_side is None:
+            unit_side = round(netlist.cmim_side(value) / 0.005) * 0.005
+        pattern = re.compile(rf"^{instance}(_\d+)? (\S+) (\S+) cap_cmim w=\S+ l=\S+\n", re.MULTILINE)
+        found = list(pattern.finditer(text))
+        if not found:
+            raise RuntimeError(f"{instance} not found in the core")
+        plus, minus = found[0].group(2), found[0].group(3)
+        sides = netlist.cmim_units(value, unit_side)
+        lines = "".join(f"{instance}_{index + 1} {plus} {minus} cap_cmim w={side:.3f}u l={side:.3f}u\n"
+                        for index, side in enumerate(sides))
+        text = text[:found[0].start()] + lines + pattern.sub("", text[found[0].start():])
     Path(path).write_text(text)
 
 

@@ -79,3 +79,25 @@ def cmim_side(capacitance):
     """Side in um of a square cap_cmim of the given capacitance."""
     a, b, c = CMIM_AREA, 4 * CMIM_FRINGE, -capacitance
     return (-b + (b * b - 4 * a * c) ** 0.5) / (2 * a)
+
+
+def cmim_units(capacitance, unit_side):
+    """Sides of the unit cap_cmims that make up a capacitance: whole units and one trimmed unit.
+
+    The kit's PCell draws the top plate of a cap_cmim under 2.4 um narrower than TopMetal1's
+    1.64 um, so a rest that small goes into one trimmed unit a little larger than the others.
+    Sides are on the 5 nm drawing grid.
+    """
+    unit = cmim_capacitance(unit_side, unit_side)
+    whole = int(capacitance / unit + 1e-6)
+    rest = capacitance - whole * unit
+    if rest < 1e-3 * unit:
+        return [unit_side] * whole
+    if cmim_side(rest) < 2.4 and whole:
+        whole, rest = whole - 1, rest + unit
+    return [unit_side] * whole + [round(cmim_side(rest) / 0.005) * 0.005]
+
+
+def base_name(instance_name):
+    """xcb for xcb_3: the capacitor that a unit instance belongs to."""
+    return re.sub(r"_\d+$", "", instance_name)

@@ -155,7 +155,8 @@ def core_capacitors(path="spice/scrib_core.spice"):
     for instance in core.instances:
         if instance.model == "cap_cmim":
             width, length = (netlist.si(instance.params[key]) * 1e6 for key in ("w", "l"))
-            sizes[instance.name] = netlist.cmim_capacitance(width, length)
+            name = netlist.base_name(instance.name)
+            sizes[name] = sizes.get(name, 0.0) + netlist.cmim_capacitance(width, length)
     missing = {"xcr1", "xcr2", "xc1", "xc2", "xcb"} - set(sizes)
     if missing:
         raise MeasurementError(f"core lacks capacitors {sorted(missing)}")

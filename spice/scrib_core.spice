@@ -8,11 +8,42 @@ xs3 a r2 out phi1 phi1b vdd vss scrib_bsw
 xs4 r2 b out phi2 phi2b vdd vss scrib_bsw
 
 * capacitor array, bottom plates on the quiet side; sides set by make compensate
-xcr1 r1 vss cap_cmim w=7.925u l=7.925u
-xcr2 r2 vss cap_cmim w=7.925u l=7.925u
-xc1 a out cap_cmim w=38.446u l=38.446u
-xc2 a vss cap_cmim w=7.790u l=7.790u
-xcb b vss cap_cmim w=23.956u l=23.956u
+xcr1_1 r1 vss cap_cmim w=7.925u l=7.925u
+xcr2_1 r2 vss cap_cmim w=7.925u l=7.925u
+xc1_1 a out cap_cmim w=7.925u l=7.925u
+xc1_2 a out cap_cmim w=7.925u l=7.925u
+xc1_3 a out cap_cmim w=7.925u l=7.925u
+xc1_4 a out cap_cmim w=7.925u l=7.925u
+xc1_5 a out cap_cmim w=7.925u l=7.925u
+xc1_6 a out cap_cmim w=7.925u l=7.925u
+xc1_7 a out cap_cmim w=7.925u l=7.925u
+xc1_8 a out cap_cmim w=7.925u l=7.925u
+xc1_9 a out cap_cmim w=7.925u l=7.925u
+xc1_10 a out cap_cmim w=7.925u l=7.925u
+xc1_11 a out cap_cmim w=7.925u l=7.925u
+xc1_12 a out cap_cmim w=7.925u l=7.925u
+xc1_13 a out cap_cmim w=7.925u l=7.925u
+xc1_14 a out cap_cmim w=7.925u l=7.925u
+xc1_15 a out cap_cmim w=7.925u l=7.925u
+xc1_16 a out cap_cmim w=7.925u l=7.925u
+xc1_17 a out cap_cmim w=7.925u l=7.925u
+xc1_18 a out cap_cmim w=7.925u l=7.925u
+xc1_19 a out cap_cmim w=7.925u l=7.925u
+xc1_20 a out cap_cmim w=7.925u l=7.925u
+xc1_21 a out cap_cmim w=7.925u l=7.925u
+xc1_22 a out cap_cmim w=7.925u l=7.925u
+xc1_23 a out cap_cmim w=7.925u l=7.925u
+xc1_24 a out cap_cmim w=4.215u l=4.215u
+xc2_1 a vss cap_cmim w=7.790u l=7.790u
+xcb_1 b vss cap_cmim w=7.925u l=7.925u
+xcb_2 b vss cap_cmim w=7.925u l=7.925u
+xcb_3 b vss cap_cmim w=7.925u l=7.925u
+xcb_4 b vss cap_cmim w=7.925u l=7.925u
+xcb_5 b vss cap_cmim w=7.925u l=7.925u
+xcb_6 b vss cap_cmim w=7.925u l=7.925u
+xcb_7 b vss cap_cmim w=7.925u l=7.925u
+xcb_8 b vss cap_cmim w=7.925u l=7.925u
+xcb_9 b vss cap_cmim w=8.145u l=8.145u
 
 * voltage combiner, B to OUT
 xamp b out en vbn vdd vss scrib_amp
