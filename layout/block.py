@@ -117,7 +117,7 @@ class Block:
         order = list(self.tracks)
         below = [(x, order.index(net)) for x, net, side in self.drawn if side == "n"]
         for _ in range(limit):
-            if all(abs(x0 + dx - x) >= 0.45 or order.index(net) > track for dx, net in terminals for x, track in below):
+            if all(abs(x0 + dx - x) >= 0.55 or order.index(net) > track for dx, net in terminals for x, track in below):
                 return round(x0, 2)
             x0 += 0.05
         raise RuntimeError(f"{self.cell.name}: no room for a PMOS stub")

@@ -13,6 +13,7 @@ from scrib import netlist
 SPICE = Path("spice")
 OUT = Path("build/gds/scrib_core.gds")
 SCHEMATIC = Path("build/lvs/scrib_core.spice")
+PHASES = ("phi1", "phi1b", "phi2", "phi2b")
 
 
 def instances(subckt):
@@ -187,7 +188,8 @@ def core(subckts):
     amplifier = amp(subckts["scrib_amp"])
     presets = preset(top)
     caps = capacitors(top)
-    nets = ["vss", "vdd", "in", "r1", "a", "r2", "b", "out", "phi1", "phi1b", "phi2", "phi2b", "preset", "en", "vbn"]
+    # phases on their own metal at the switch side, a supply track, and A and B furthest away
+    nets = ["phi1", "phi1b", "phi2", "phi2b", "vss", "vdd", "preset", "en", "vbn", "in", "out", "r1", "r2", "a", "b"]
     cell = gdstk.Cell("scrib_core")
     tracks = {net: 0.35 + kit.PITCH * index for index, net in enumerate(nets)}
     channel_top = 0.35 + kit.PITCH * len(nets)
@@ -202,7 +204,7 @@ def core(subckts):
         # a block above moves right until none of its stubs crosses one from below
         for _ in range(4000):
             offset = round(x - bx0, 2)
-            clear = below or all(abs(offset + px - sx) >= 0.45 or order.index(mapping[port]) > index
+            clear = below or all(abs(offset + px - sx) >= 0.55 or order.index(mapping[port]) > index
                                  for port, (px, py) in block.ports.items() for sx, index in rising)
             if clear:
                 break
@@ -214,7 +216,7 @@ def core(subckts):
             if below:
                 rising.append((gx, order.index(net)))
             kit.wire(cell, "metal4", gx, gy, gx, tracks[net])
-            kit.via(cell, "metal3", gx, tracks[net], along="x")
+            kit.via(cell, "metal4" if net in PHASES else "metal3", gx, tracks[net], along="x")
             reach[net].append(gx)
         return offset + bx1 + 2.0
 
@@ -222,13 +224,14 @@ def core(subckts):
     for name in ["xs1", "xs2", "xs3", "xs4"]:
         x = place(switch, x, True, dict(zip(subckts["scrib_bsw"].ports, devices[name].nodes)))
     x = place(presets, x, True, {net: net for net in presets.ports})
-    x = place(amplifier, 0.0, False, dict(zip(subckts["scrib_amp"].ports, devices["xamp"].nodes)))
-    place(caps, x, False, {net: net for net in caps.ports})
+    x = place(caps, 0.0, False, {net: net for net in caps.ports})
+    place(amplifier, x, False, dict(zip(subckts["scrib_amp"].ports, devices["xamp"].nodes)))
 
     left = min(min(xs) for xs in reach.values() if xs) - 1.0
     for net, xs in reach.items():
-        kit.wire(cell, "metal3", left, tracks[net], max(xs), tracks[net])
-        kit.label(cell, "metal3", net, left + 0.2, tracks[net])
+        layer = "metal5" if net in PHASES else "metal3"
+        kit.wire(cell, layer, left, tracks[net], max(xs), tracks[net])
+        kit.label(cell, layer, net, left + 0.2, tracks[net])
     return cell
 
 
