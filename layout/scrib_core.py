@@ -47,19 +47,67 @@ def bsw(subckt):
     return block.finish(subckt.ports)
 
 
+def segments(instance, fingers=2):
+    """Copies of a multi-finger device with `fingers` fingers each, which LVS merges back."""
+    ng = int(instance.params.get("ng", "1"))
+    if ng % fingers:
+        raise ValueError(f"{instance.name}: {ng} fingers do not split into {fingers}")
+    width = um(instance.params["w"]) * fingers / ng
+    params = dict(instance.params, w=f"{width:.3f}u", ng=str(fingers))
+    return [netlist.Instance(f"{instance.name}_{index}", instance.nodes, instance.model, params) for index in range(ng // fingers)]
+
+
+def dummy(like, net):
+    """A device of like's length and finger with every terminal on net, dropped by LVS."""
+    finger = um(like.params["w"]) / int(like.params.get("ng", "1"))
+    return netlist.Instance(f"{like.name}_dummy", [net] * 4, like.model, {"w": f"{finger:.3f}u", "l": like.params["l"], "ng": "1"})
+
+
+def interleave(first, second):
+    """Two lists of segments in slots that are point-symmetric for each of them."""
+    total = len(first) + len(second)
+    pairs = total // 2
+    odd, even = (first, second) if len(first) % 2 else (second, first)
+    slots = [None] * total
+    if total % 2:
+        if len(odd) % 2 == 0:
+            raise ValueError("an odd row needs one device with an odd count")
+        slots[pairs] = odd.pop()
+    share = len(first) // 2
+    chosen = {round((k + 0.5) * pairs / share - 0.5) for k in range(share)} if share else set()
+    first, second = list(first), list(second)
+    for pair in range(pairs):
+        source = first if pair in chosen else second
+        slots[pair], slots[total - 1 - pair] = source.pop(), source.pop()
+    return slots
+
+
 def amp(subckt):
     devices = instances(subckt)
     nets = ["vss", "enb", "vbn", "tail", "sin", "sfb", "in", "en", "out", "mirror", "vdd"]
     block = Block("scrib_amp", nets)
+
+    def row(items, tap, every=4):
+        # a tie every few segments keeps every N+ area within reach of LU.b
+        for index, item in enumerate(items):
+            if index and index % every == 0:
+                tap()
+            block.mos(item)
+        tap()
+
     block.ptap("vss")
-    for name in ["xenn", "xpdn", "xtail", "xdegin", "xin", "xfb", "xdegfb"]:
-        block.mos(devices[name])
-        block.ptap("vss")
+    row([devices["xenn"], devices["xpdn"]], lambda: block.ptap("vss"))
+    row([devices["xtail"]], lambda: block.ptap("vss"))
+    legs = interleave(segments(devices["xdegin"]), segments(devices["xdegfb"]))
+    row([dummy(legs[0], "vss"), *legs, dummy(legs[0], "vss")], lambda: block.ptap("vss"))
+    pair = interleave(segments(devices["xin"]), segments(devices["xfb"]))
+    row([dummy(pair[0], "vss"), *pair, dummy(pair[0], "vss")], lambda: block.ptap("vss"))
+
     block.x["p"] = 0.0
     block.ntap("vdd")
-    for name in ["xenp", "xpup", "xpd", "xpo"]:
-        block.mos(devices[name])
-        block.ntap("vdd")
+    row([devices["xenp"], devices["xpup"]], lambda: block.ntap("vdd"))
+    mirror = interleave(segments(devices["xpd"]), segments(devices["xpo"]))
+    row([dummy(mirror[0], "vdd"), *mirror, dummy(mirror[0], "vdd")], lambda: block.ntap("vdd"))
     return block.finish(subckt.ports)
 
 
@@ -196,9 +244,9 @@ def core(subckts):
     reach = {net: [] for net in nets}
     rising = []
 
-    def place(block, x, below, mapping):
+    def place(block, x, below, mapping, floor=None):
         (bx0, by0), (bx1, by1) = block.cell.bounding_box()
-        y = round((-1.0 - by1) if below else (channel_top + 1.0 - by0), 2)
+        y = round((-1.0 - by1) if below else ((floor or channel_top) + 1.0 - by0), 2)
         order = list(tracks)
 
         # a block above moves right until none of its stubs crosses one from below
@@ -218,14 +266,16 @@ def core(subckts):
             kit.wire(cell, "metal4", gx, gy, gx, tracks[net])
             kit.via(cell, "metal4" if net in PHASES else "metal3", gx, tracks[net], along="x")
             reach[net].append(gx)
-        return offset + bx1 + 2.0
+        return offset + bx1 + 2.0, y + by1
 
     x = 0.0
     for name in ["xs1", "xs2", "xs3", "xs4"]:
-        x = place(switch, x, True, dict(zip(subckts["scrib_bsw"].ports, devices[name].nodes)))
-    x = place(presets, x, True, {net: net for net in presets.ports})
-    x = place(caps, 0.0, False, {net: net for net in caps.ports})
-    place(amplifier, x, False, dict(zip(subckts["scrib_amp"].ports, devices["xamp"].nodes)))
+        x = place(switch, x, True, dict(zip(subckts["scrib_bsw"].ports, devices[name].nodes)))[0]
+    place(presets, x, True, {net: net for net in presets.ports})
+
+    # the amplifier sits on the array and comes down beside it
+    array_top = place(caps, 0.0, False, {net: net for net in caps.ports})[1]
+    place(amplifier, 0.0, False, dict(zip(subckts["scrib_amp"].ports, devices["xamp"].nodes)), floor=array_top + 1.0)
 
     left = min(min(xs) for xs in reach.values() if xs) - 1.0
     for net, xs in reach.items():
