@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check layout extract clean
 
 all: netlists
 
@@ -64,6 +64,12 @@ baseline-check: netlists
 
 tolerance-check: netlists
 	$(PYTHON) -m scrib.records tolerance
+
+# drawn core: GDS and LVS netlist under build/, the picture in doc/ (generated, committed)
+KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m layout.scrib_core
+	$(PYTHON) -m layout.picture build/gds/scrib_core.gds doc/scrib_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
 
 clean:
 	rm -rf build
