@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from layout import kit
+from layout import kit, rules
 from layout.block import Block, um
 from scrib import netlist
 
@@ -307,6 +307,9 @@ def main():
     write_schematic()
     (bx0, by0), (bx1, by1) = top.bounding_box()
     print(f"wrote {OUT}, {bx1 - bx0:.1f} um by {by1 - by0:.1f} um")
+    lines, failed = rules.report(OUT, "scrib_core")
+    print("\n".join(lines))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
