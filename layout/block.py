@@ -57,6 +57,10 @@ class Block:
         for net, xs in self.stubs.items():
             if xs:
                 kit.wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net])
+
+                # inner nets are named too, so that every extraction keeps the schematic's names
+                if net not in ports:
+                    kit.text(self.cell, "metal3", net, min(xs), self.tracks[net])
         for group in self.wells:
             x0, y0, x1, y1, _ = group
             kit.rect(self.cell, "nwell", x0, y0, x1, y1)

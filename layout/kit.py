@@ -57,6 +57,11 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=layer_number, datatype=2))
 
 
+def text(cell, layer, text, x, y):
+    """A net name on a wire, with no pin."""
+    cell.add(gdstk.Label(text, (x, y), layer=LAYERS[layer][0], texttype=25))
+
+
 def pcell(name, **params):
     """A kit PCell, flattened into a gdstk cell named after its parameters."""
     key = (name, tuple(sorted(params.items())))

@@ -178,55 +178,109 @@ def centroid(parts, columns, rows):
     return layout
 
 
+class Cell:
+    """A drawn cell and the Metal4 points where the level above meets its nets."""
+
+    def __init__(self, cell, ports):
+        self.cell, self.ports = cell, ports
+
+
+SIGNALS = ["a", "b", "r1", "r2", "out"]
+
+
 def capacitors(subckt):
+    """The array: rows of units, each row over a channel of its nets with VSS between them,
+    and the channels joined by Metal4 lines on the left, again with VSS between them."""
     unit_side, parts = units(subckt)
     inner = (6, 7)
     layout = centroid(parts, *inner)
     columns, rows = inner[0] + 2, inner[1] + 2
-    block = Block("scrib_core_caps", ["vss", "out", "a", "r1", "r2", "b"])
+    cell = gdstk.Cell("scrib_core_caps")
     plate = max(max(sides) for _, sides in parts.values()) + 1.2
-    pitch_x, pitch_y = round(plate + 0.6, 3), round(plate + 2.5, 3)
-    base = block.top + 2.0
-    dummy = ("vss", "vss")
+    pitch_x = round(plate + 0.6, 3)
+    width = columns * pitch_x
+
+    grid = {}
     for column in range(columns):
         for row in range(rows):
-            inner_slot = (column - 1, row - 1)
-            entry = layout.get(inner_slot) if 0 <= inner_slot[0] < inner[0] and 0 <= inner_slot[1] < inner[1] else None
+            slot = (column - 1, row - 1)
+            entry = layout.get(slot) if 0 <= slot[0] < inner[0] and 0 <= slot[1] < inner[1] else None
             if entry is None:
-                nets, side = dummy, unit_side
+                grid[column, row] = (("vss", "vss"), unit_side)
             else:
                 nets, sides = parts[entry[0]]
-                side = sides[entry[1]]
-            x0, bottom = column * pitch_x, base + row * pitch_y
-            island_x = round(x0 + 0.35 + 0.5 * (3 + row), 3)
-            bottom_slots = [0, 1, 2] + list(range(12, 18))
-            bottom_x = round(x0 + 0.35 + 0.5 * bottom_slots[row], 3)
-            unit_cap(block, nets, side, unit_side, x0, bottom, island_x, bottom_x)
-    block.x["n"] = block.x["p"] = columns * pitch_x
-    return block.finish(["vss", "out", "a", "r1", "r2", "b"])
+                grid[column, row] = (tuple(nets), sides[entry[1]])
+
+    # each row's channel, top track first; mirrored rows get the same height
+    channels = []
+    for row in range(rows):
+        present = [net for net in SIGNALS if any(net in grid[column, row][0] for column in range(columns))]
+        channels.append(["vss"] + [track for net in present for track in (net, "vss")])
+    heights = [len(channel) * kit.PITCH for channel in channels]
+    heights = [max(height, heights[rows - 1 - row]) for row, height in enumerate(heights)]
+
+    verticals = ["vss", "a", "vss", "b", "vss", "r1", "vss", "r2", "vss", "out", "vss"]
+    vertical_x = [round(-0.8 - 0.6 * index, 3) for index in range(len(verticals))]
+    first_x = {net: vertical_x[verticals.index(net)] for net in set(verticals)}
+    reach = {index: [] for index in range(len(verticals))}
+    y = 0.0
+    for row in range(rows):
+        top = y + heights[row]
+        tracks = [(net, round(top - 0.25 - kit.PITCH * index, 3)) for index, net in enumerate(channels[row])]
+        bottom = round(top + 1.8, 3)
+        stubs = []
+        for column in range(columns):
+            nets, side = grid[column, row]
+            stubs += unit_cap(cell, nets, side, unit_side, round(column * pitch_x, 3), bottom, plate)
+        for net, x, y_from in stubs:
+            track = next(track_y for track_net, track_y in tracks if track_net == net)
+            kit.wire(cell, "metal4", x, y_from, x, track)
+            kit.via(cell, "metal3", x, track, along="x")
+        for index, (net, track_y) in enumerate(tracks):
+            if net == "vss":
+                left = vertical_x[-1] if index == 0 else first_x["vss"]
+                kit.wire(cell, "metal3", left, track_y, width, track_y)
+                for column, name in enumerate(verticals):
+                    if name == "vss" and (index == 0 or column == 0):
+                        kit.via(cell, "metal3", vertical_x[column], track_y, along="x")
+                        reach[column].append(track_y)
+            else:
+                right = max(x for stub_net, x, _ in stubs if stub_net == net)
+                kit.wire(cell, "metal3", first_x[net], track_y, right, track_y)
+                kit.via(cell, "metal3", first_x[net], track_y, along="x")
+                reach[verticals.index(net)].append(track_y)
+        y = bottom + plate + 0.6
+
+    ports = {}
+    floor = -1.0
+    for index, net in enumerate(verticals):
+        kit.wire(cell, "metal4", vertical_x[index], floor, vertical_x[index], max(reach[index]))
+        if net not in ports:
+            ports[net] = (vertical_x[index], floor)
+    return Cell(cell, ports)
 
 
-def unit_cap(block, nets, side, unit_side, x0, bottom, island_x, bottom_x):
-    """One cap_cmim of the array, its top plate taken down through an island and both plates on Metal4."""
+def unit_cap(cell, nets, side, unit_side, x0, bottom, plate):
+    """One cap_cmim of the array with its top plate brought down through an island; gives the
+    points where its two plates meet Metal4."""
     top_net, bottom_net = nets
     side = round(side, 3)
     cap = kit.pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u")
-    if side >= unit_side - 1e-6:
-        mim_x = x0 + 0.6
-    else:
-        mim_x = round(max(x0 + 0.6, min(island_x - side / 2, x0 + 0.6 + unit_side - side)), 3)
-    block.cell.add(gdstk.Reference(cap, (mim_x, bottom + 0.6)))
-    plate = kit.boxes(cap, "topmetal1")[0]
-    kit.rect(block.cell, "metal5", island_x - 0.31, bottom - 1.5, island_x + 0.31, bottom - 0.3)
-    kit.rect(block.cell, "topvia1", island_x - 0.21, bottom - 0.82, island_x + 0.21, bottom - 0.4)
-    kit.rect(block.cell, "topmetal1", island_x - 0.82, bottom - 1.24, island_x + 0.82, bottom + 0.6 + plate[1] + 0.1)
+    island_x = round(x0 + 1.6, 3)
+    bottom_x = round(x0 + plate - 0.35, 3)
+    mim_x = x0 + 0.6 if side >= unit_side - 1e-6 else round(max(x0 + 0.6, island_x - side / 2), 3)
+    cell.add(gdstk.Reference(cap, (mim_x, bottom + 0.6)))
+    top_plate = kit.boxes(cap, "topmetal1")[0]
+    island_x = max(island_x, round(mim_x + top_plate[0] + 0.82, 3))
+    kit.rect(cell, "metal5", island_x - 0.31, bottom - 1.5, island_x + 0.31, bottom - 0.3)
+    kit.rect(cell, "topvia1", island_x - 0.21, bottom - 0.82, island_x + 0.21, bottom - 0.4)
+    kit.rect(cell, "topmetal1", island_x - 0.82, bottom - 1.24, island_x + 0.82, bottom + 0.6 + top_plate[1] + 0.1)
     if side < unit_side - 1e-6:
         # the trimmed plate reaches its via along the bottom margin
-        kit.rect(block.cell, "metal5", min(mim_x - 0.6, bottom_x - 0.2), bottom, max(mim_x + side + 0.6, bottom_x + 0.2), bottom + 0.6)
-    kit.via(block.cell, "metal4", island_x, bottom - 1.3)
-    block.stub(top_net, island_x, bottom - 1.3, layer="metal4")
-    kit.via(block.cell, "metal4", bottom_x, bottom + 0.3)
-    block.stub(bottom_net, bottom_x, bottom + 0.3, layer="metal4")
+        kit.rect(cell, "metal5", mim_x - 0.6, bottom, bottom_x + 0.2, bottom + 0.6)
+    kit.via(cell, "metal4", island_x, bottom - 1.3)
+    kit.via(cell, "metal4", bottom_x, bottom + 0.3)
+    return [(top_net, island_x, bottom - 1.3), (bottom_net, bottom_x, bottom + 0.3)]
 
 
 def core(subckts):
