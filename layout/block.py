@@ -43,11 +43,11 @@ class Block:
         kit.via(self.cell, "metal2" if layer == "metal2" else "metal3", x, track, along="x")
         self.stubs[net].append(x)
 
-    def finish(self, ports):
+    def finish(self, ports, pitch=kit.PITCH + 0.1):
         """Draw the tracks and open each port on Metal4 at the right end of the channel."""
         right = max(self.x.values())
         for net in ports:
-            right += kit.PITCH + 0.1
+            right += pitch
             x = round(right, 3)
             kit.via(self.cell, "metal3", x, self.tracks[net], along="y")
             kit.rect(self.cell, "metal4", x - 0.105, self.tracks[net] - 0.345, x + 0.105, self.tracks[net] + 0.345)

@@ -25,6 +25,10 @@ PITCH = 0.5
 _cache = {}
 
 
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
 def rect(cell, layer, x0, y0, x1, y1):
     layer_number, datatype = LAYERS[layer]
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer_number, datatype=datatype))

@@ -24,7 +24,8 @@ def instances(subckt):
 
 def bsw(subckt):
     devices = instances(subckt)
-    nets = ["vss", "phib", "b", "a", "g", "tap", "cb", "xk", "mid", "x", "ct", "vdd", "phi"]
+    # the switch's two sides at the two edges of the channel
+    nets = ["a", "vss", "phib", "g", "tap", "cb", "xk", "mid", "x", "ct", "vdd", "phi", "b"]
     block = Block("scrib_bsw", nets)
     block.ptap("vss")
     for name in ["xmsw", "xmin", "xmbot", "xmxg", "xmxk", "xmxc", "xmdl"]:
@@ -44,7 +45,9 @@ def bsw(subckt):
     block.ntap("vdd")
 
     block.cmim(devices["xcboot"], 0.0, block.top + 2.0)
-    return block.finish(subckt.ports)
+
+    # the switch's two sides leave furthest apart
+    return block.finish(["a", "vss", "phi", "phib", "tap", "vdd", "b"], pitch=1.2)
 
 
 def segments(instance, fingers=2):
@@ -108,7 +111,9 @@ def amp(subckt):
     row([devices["xenp"], devices["xpup"]], lambda: block.ntap("vdd"))
     mirror = interleave(segments(devices["xpd"]), segments(devices["xpo"]))
     row([dummy(mirror[0], "vdd"), *mirror, dummy(mirror[0], "vdd")], lambda: block.ntap("vdd"))
-    return block.finish(subckt.ports)
+
+    # input and output leave far apart, with the supplies between them
+    return block.finish(["in", "vss", "en", "vbn", "vdd", "out"], pitch=1.5)
 
 
 def preset(subckt):
@@ -137,150 +142,183 @@ def units(subckt):
     return unit_side, parts
 
 
-def centroid(parts, columns, rows):
-    """Slots of a columns x rows grid, filled in point-symmetric pairs around its centre."""
-    centre = ((columns - 1) / 2, (rows - 1) / 2)
-    slots = [(i, j) for i in range(columns) for j in range(rows)]
-    pairs = []
-    for slot in sorted(slots, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s)):
-        mirror = (columns - 1 - slot[0], rows - 1 - slot[1])
-        if not any(slot in pair for pair in pairs):
-            pairs.append((slot, mirror))
-    layout = {}
+def arrangement(parts, columns, rows):
+    """Slots of the inner grid by capacitor and unit index.
 
-    # the two branch capacitors share the pair nearest the centre, C2 takes the next
-    first = pairs.pop(0)
-    layout[first[0]], layout[first[1]] = ("xcr1", 0), ("xcr2", 0)
-    second = pairs.pop(0)
-    layout[second[0]] = ("xc2", 0)
-    layout[second[1]] = None
-    big = [name for name in ["xcb", "xc1"]]
-    counts = {name: len(parts[name][1]) for name in big}
-    need = {name: (counts[name] + 1) // 2 for name in big}
-    total = sum(need.values())
-    if total > len(pairs):
-        raise ValueError("capacitor array too small")
-
-    # spread the CB pairs evenly among the C1 pairs
-    cb_at = {int((k + 0.5) * total / need["xcb"]) for k in range(need["xcb"])}
-    placed = {name: 0 for name in big}
-    for index, pair in enumerate(pairs[:total]):
-        name = "xcb" if index in cb_at else "xc1"
-        for slot in pair:
-            if placed[name] < counts[name]:
-                layout[slot] = (name, placed[name])
-                placed[name] += 1
-            else:
-                layout[slot] = None
-    for pair in pairs[total:]:
-        for slot in pair:
-            layout[slot] = None
-    return layout
-
-
-class Cell:
-    """A drawn cell and the Metal4 points where the level above meets its nets."""
-
-    def __init__(self, cell, ports):
-        self.cell, self.ports = cell, ports
+    C1 fills the two outer rows at each end, CB the rows beside the middle one, and CR1, CR2 and
+    C2 sit in the middle row. Each group is point-symmetric about the centre (CB nearly so, with
+    nine units), so its centroid is the array's, and its units touch, so that bridges on their
+    own plates join them and only one wire a group leaves the array.
+    """
+    middle = rows // 2
+    centre = columns // 2
+    plan = {}
+    c1_slots = [(column, row) for row in (0, 1, rows - 2, rows - 1) for column in range(columns)]
+    cb_slots = [(column, middle - 1) for column in range(columns - 1)] + [(column, middle + 1) for column in range(1, columns)]
+    single = {"xcr1": (centre - 1, middle), "xcr2": (centre, middle), "xc2": (centre - 2, middle)}
+    for name, slots in (("xc1", c1_slots), ("xcb", cb_slots)):
+        count = len(parts[name][1])
+        if count > len(slots):
+            raise ValueError(f"{name}: {count} units do not fit the array")
+        for index in range(count):
+            plan[slots[index]] = (name, index)
+    for name, slot in single.items():
+        if len(parts[name][1]) != 1:
+            raise ValueError(f"{name} must be one unit")
+        plan[slot] = (name, 0)
+    return plan
 
 
 SIGNALS = ["a", "b", "r1", "r2", "out"]
 
 
+class Cell:
+    """A drawn cell and the Metal4 points, each with its net, where the level above meets it."""
+
+    def __init__(self, cell, ports):
+        self.cell, self.ports = cell, ports
+
+
 def capacitors(subckt):
-    """The array: rows of units, each row over a channel of its nets with VSS between them,
-    and the channels joined by Metal4 lines on the left, again with VSS between them."""
     unit_side, parts = units(subckt)
     inner = (6, 7)
-    layout = centroid(parts, *inner)
+    plan = arrangement(parts, *inner)
     columns, rows = inner[0] + 2, inner[1] + 2
     cell = gdstk.Cell("scrib_core_caps")
-    plate = max(max(sides) for _, sides in parts.values()) + 1.2
-    pitch_x = round(plate + 0.6, 3)
-    width = columns * pitch_x
+    plate = round(max(max(sides) for _, sides in parts.values()) + 1.2, 3)
+    pitch_x, pitch_y = round(plate + 0.6, 3), round(plate + 2.5, 3)
+    floor = -0.5
 
-    grid = {}
+    # units, a ring of dummies around the inner grid
+    slots = {}
     for column in range(columns):
         for row in range(rows):
-            slot = (column - 1, row - 1)
-            entry = layout.get(slot) if 0 <= slot[0] < inner[0] and 0 <= slot[1] < inner[1] else None
+            entry = plan.get((column - 1, row - 1))
             if entry is None:
-                grid[column, row] = (("vss", "vss"), unit_side)
+                nets, side = ("vss", "vss"), unit_side
             else:
                 nets, sides = parts[entry[0]]
-                grid[column, row] = (tuple(nets), sides[entry[1]])
+                nets, side = tuple(nets), sides[entry[1]]
+            x0, bottom = round(column * pitch_x, 3), round(2.0 + row * pitch_y, 3)
+            slots[column, row] = unit_cap(cell, nets, side, unit_side, x0, bottom)
 
-    # each row's channel, top track first; mirrored rows get the same height
-    channels = []
-    for row in range(rows):
-        present = [net for net in SIGNALS if any(net in grid[column, row][0] for column in range(columns))]
-        channels.append(["vss"] + [track for net in present for track in (net, "vss")])
-    heights = [len(channel) * kit.PITCH for channel in channels]
-    heights = [max(height, heights[rows - 1 - row]) for row, height in enumerate(heights)]
+    # bridges between touching units of one net, and the groups that they make
+    group = {slot: slot for slot in slots}
 
-    verticals = ["vss", "a", "vss", "b", "vss", "r1", "vss", "r2", "vss", "out", "vss"]
-    vertical_x = [round(-0.8 - 0.6 * index, 3) for index in range(len(verticals))]
-    first_x = {net: vertical_x[verticals.index(net)] for net in set(verticals)}
-    reach = {index: [] for index in range(len(verticals))}
-    y = 0.0
-    for row in range(rows):
-        top = y + heights[row]
-        tracks = [(net, round(top - 0.25 - kit.PITCH * index, 3)) for index, net in enumerate(channels[row])]
-        bottom = round(top + 1.8, 3)
-        stubs = []
-        for column in range(columns):
-            nets, side = grid[column, row]
-            stubs += unit_cap(cell, nets, side, unit_side, round(column * pitch_x, 3), bottom, plate)
-        for net, x, y_from in stubs:
-            track = next(track_y for track_net, track_y in tracks if track_net == net)
-            kit.wire(cell, "metal4", x, y_from, x, track)
-            kit.via(cell, "metal3", x, track, along="x")
-        for index, (net, track_y) in enumerate(tracks):
-            if net == "vss":
-                left = vertical_x[-1] if index == 0 else first_x["vss"]
-                kit.wire(cell, "metal3", left, track_y, width, track_y)
-                for column, name in enumerate(verticals):
-                    if name == "vss" and (index == 0 or column == 0):
-                        kit.via(cell, "metal3", vertical_x[column], track_y, along="x")
-                        reach[column].append(track_y)
-            else:
-                right = max(x for stub_net, x, _ in stubs if stub_net == net)
-                kit.wire(cell, "metal3", first_x[net], track_y, right, track_y)
-                kit.via(cell, "metal3", first_x[net], track_y, along="x")
-                reach[verticals.index(net)].append(track_y)
-        y = bottom + plate + 0.6
+    def find(slot):
+        while group[slot] != slot:
+            slot = group[slot]
+        return slot
 
-    ports = {}
-    floor = -1.0
-    for index, net in enumerate(verticals):
-        kit.wire(cell, "metal4", vertical_x[index], floor, vertical_x[index], max(reach[index]))
-        if net not in ports:
-            ports[net] = (vertical_x[index], floor)
+    for (column, row), unit in slots.items():
+        for neighbour in ((column + 1, row), (column, row + 1)):
+            other = slots.get(neighbour)
+            if other is None:
+                continue
+            along = neighbour[1] == row
+            if unit["nets"][0] == other["nets"][0] != "vss":
+                bridge(cell, "topmetal1", unit["top"], other["top"], along, 1.64)
+                group[find(neighbour)] = find((column, row))
+            if unit["nets"][1] == other["nets"][1]:
+                bridge(cell, "metal5", unit["plate"], other["plate"], along, 2.0, right=True)
+
+    # One island or via a group, each on its own Metal4 line down to the floor. The most
+    # constrained group chooses first, and each takes the unit of its lowest row that lies
+    # furthest from the lines of other nets.
+    top_groups, bottom_groups = {}, {}
+    for slot, unit in slots.items():
+        if unit["nets"][0] != "vss":
+            top_groups.setdefault(find(slot), []).append(slot)
+        bottom_groups.setdefault((unit["nets"][1], find_plate(slots, slot)), []).append(slot)
+    wanted = []
+    for members in top_groups.values():
+        low = min(row for _, row in members)
+        wanted.append(("top", slots[members[0]]["nets"][0], [m for m in members if m[1] == low]))
+    for (net, _), members in bottom_groups.items():
+        low = min(row for _, row in members)
+        wanted.append(("bottom", net, [m for m in members if m[1] == low]))
+    ports = []
+
+    def line_x(kind, unit, shift):
+        if kind == "top":
+            return round(unit["top"][0] + 0.82 + 0.6 * shift, 3)
+        return round(unit["x0"] + plate - 0.35 - 0.6 * shift, 3)
+
+    def room(kind, net, choice):
+        x = line_x(kind, slots[choice[0]], choice[1])
+        clear = all(abs(x - other_x) >= 0.6 for _, other_x, _ in ports)
+        return clear, min([abs(x - other_x) for other, other_x, _ in ports if other != net] or [1e9]), -choice[1]
+
+    for kind, net, candidates in sorted(wanted, key=lambda w: (len(w[2]), w[1])):
+        choices = [(slot, shift) for slot in sorted(candidates) for shift in range(4)]
+        slot, shift = max(choices, key=lambda c: room(kind, net, c))
+        if not room(kind, net, (slot, shift))[0]:
+            raise ValueError(f"no free Metal4 line for {net}")
+        unit = slots[slot]
+        x = line_x(kind, unit, shift)
+        if kind == "top":
+            island(cell, unit, x, tie=False)
+            start_y = unit["bottom"] - 1.3
+        else:
+            start_y = unit["bottom"] + 0.3
+        kit.via(cell, "metal4", x, start_y)
+        kit.wire(cell, "metal4", x, start_y, x, floor)
+        ports.append((net, x, floor))
+    for net, x, y in ports:
+        kit.text(cell, "metal4", net, x, y)
+
+    # dummies tie their top plates to their bottom plates
+    for unit in slots.values():
+        if unit["nets"] == ("vss", "vss"):
+            island(cell, unit, round(unit["top"][0] + 0.82, 3), tie=True)
     return Cell(cell, ports)
 
 
-def unit_cap(cell, nets, side, unit_side, x0, bottom, plate):
-    """One cap_cmim of the array with its top plate brought down through an island; gives the
-    points where its two plates meet Metal4."""
-    top_net, bottom_net = nets
+def find_plate(slots, slot):
+    """The lowest, leftmost unit reached from slot over bottom plates of its own net."""
+    net = slots[slot]["nets"][1]
+    seen, todo = {slot}, [slot]
+    while todo:
+        column, row = todo.pop()
+        for neighbour in ((column + 1, row), (column - 1, row), (column, row + 1), (column, row - 1)):
+            if neighbour in slots and neighbour not in seen and slots[neighbour]["nets"][1] == net:
+                seen.add(neighbour)
+                todo.append(neighbour)
+    return min(seen, key=lambda s: (s[1], s[0]))
+
+
+def unit_cap(cell, nets, side, unit_side, x0, bottom):
+    """One cap_cmim of the array; gives its plates' boxes for bridges and connections."""
     side = round(side, 3)
     cap = kit.pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u")
-    island_x = round(x0 + 1.6, 3)
-    bottom_x = round(x0 + plate - 0.35, 3)
-    mim_x = x0 + 0.6 if side >= unit_side - 1e-6 else round(max(x0 + 0.6, island_x - side / 2), 3)
+    mim_x = round(x0 + 0.6 + (unit_side - side) / 2, 3) if side < unit_side else x0 + 0.6
+    mim_x = round(mim_x / 0.005) * 0.005
     cell.add(gdstk.Reference(cap, (mim_x, bottom + 0.6)))
-    top_plate = kit.boxes(cap, "topmetal1")[0]
-    island_x = max(island_x, round(mim_x + top_plate[0] + 0.82, 3))
-    kit.rect(cell, "metal5", island_x - 0.31, bottom - 1.5, island_x + 0.31, bottom - 0.3)
-    kit.rect(cell, "topvia1", island_x - 0.21, bottom - 0.82, island_x + 0.21, bottom - 0.4)
-    kit.rect(cell, "topmetal1", island_x - 0.82, bottom - 1.24, island_x + 0.82, bottom + 0.6 + top_plate[1] + 0.1)
-    if side < unit_side - 1e-6:
-        # the trimmed plate reaches its via along the bottom margin
-        kit.rect(cell, "metal5", mim_x - 0.6, bottom, bottom_x + 0.2, bottom + 0.6)
-    kit.via(cell, "metal4", island_x, bottom - 1.3)
-    kit.via(cell, "metal4", bottom_x, bottom + 0.3)
-    return [(top_net, island_x, bottom - 1.3), (bottom_net, bottom_x, bottom + 0.3)]
+    top = kit.boxes(cap, "topmetal1")[0]
+    top = (mim_x + top[0], bottom + 0.6 + top[1], mim_x + top[2], bottom + 0.6 + top[3])
+    plate = (mim_x - 0.6, bottom, mim_x + side + 0.6, bottom + side + 1.2)
+    return {"nets": nets, "x0": x0, "bottom": bottom, "top": tuple(round(v, 3) for v in top),
+            "plate": tuple(round(v, 3) for v in plate)}
+
+
+def bridge(cell, layer, first, second, along, width, right=False):
+    """A strap between the facing sides of two plates, kept clear of the islands on their left."""
+    if along:
+        low, high = max(first[1], second[1]), min(first[3], second[3])
+        y0 = kit.snap((low + high) / 2 - width / 2)
+        kit.rect(cell, layer, first[2] - 0.1, y0, second[0] + 0.1, y0 + width)
+    else:
+        low, high = max(first[0], second[0]), min(first[2], second[2])
+        x0 = kit.snap(high - 0.2 - width) if right else kit.snap((low + high) / 2 - width / 2)
+        kit.rect(cell, layer, x0, first[3] - 0.1, x0 + width, second[1] + 0.1)
+
+
+def island(cell, unit, x, tie):
+    """The top plate taken down to a Metal5 island below the unit, or onto its own bottom plate."""
+    bottom = unit["bottom"]
+    kit.rect(cell, "metal5", x - 0.31, bottom - 1.5, x + 0.31, bottom if tie else bottom - 0.3)
+    kit.rect(cell, "topvia1", x - 0.21, bottom - 0.82, x + 0.21, bottom - 0.4)
+    kit.rect(cell, "topmetal1", x - 0.82, bottom - 1.24, x + 0.82, unit["top"][1] + 0.1)
 
 
 def core(subckts):
@@ -290,12 +328,14 @@ def core(subckts):
     amplifier = amp(subckts["scrib_amp"])
     presets = preset(top)
     caps = capacitors(top)
-    # phases on their own metal at the switch side, a supply track, and A and B furthest away
-    nets = ["phi1", "phi1b", "phi2", "phi2b", "vss", "vdd", "preset", "en", "vbn", "in", "out", "r1", "r2", "a", "b"]
+    # Phases on their own metal at the switch side, then the supplies with the bias between
+    # them, then the signals with an empty track or two between them (None), A and B furthest away.
+    order = ["phi1", "phi1b", "phi2", "phi2b", "vss", "vbn", "vdd", "en", "preset", None, None,
+             "in", None, None, "r1", None, None, "out", None, None, "r2", None, None, None, "a", None, None, None, "b"]
     cell = gdstk.Cell("scrib_core")
-    tracks = {net: 0.35 + kit.PITCH * index for index, net in enumerate(nets)}
-    channel_top = 0.35 + kit.PITCH * len(nets)
-    reach = {net: [] for net in nets}
+    tracks = {net: round(0.35 + kit.PITCH * index, 3) for index, net in enumerate(order) if net}
+    channel_top = 0.35 + kit.PITCH * len(order)
+    reach = {net: [] for net in tracks}
     rising = []
 
     def place(block, x, below, mapping, floor=None):
@@ -304,19 +344,20 @@ def core(subckts):
         order = list(tracks)
 
         # a block above moves right until none of its stubs crosses one from below
+        ports = [(port, px, py) for port, (px, py) in block.ports.items()] if isinstance(block.ports, dict) else block.ports
         for _ in range(4000):
             offset = round(x - bx0, 2)
-            clear = below or all(abs(offset + px - sx) >= 0.55 or order.index(mapping[port]) > index
-                                 for port, (px, py) in block.ports.items() for sx, index in rising)
+            clear = below or all(abs(offset + px - sx) >= 0.55 or tracks[mapping[port]] > track
+                                 for port, px, py in ports for sx, track in rising)
             if clear:
                 break
             x += 0.05
         cell.add(gdstk.Reference(block.cell, (offset, y)))
-        for port, (px, py) in block.ports.items():
+        for port, px, py in ports:
             net = mapping[port]
             gx, gy = round(offset + px, 3), round(y + py, 3)
             if below:
-                rising.append((gx, order.index(net)))
+                rising.append((gx, tracks[net]))
             kit.wire(cell, "metal4", gx, gy, gx, tracks[net])
             kit.via(cell, "metal4" if net in PHASES else "metal3", gx, tracks[net], along="x")
             reach[net].append(gx)
@@ -328,14 +369,14 @@ def core(subckts):
     place(presets, x, True, {net: net for net in presets.ports})
 
     # the amplifier sits on the array and comes down beside it
-    array_top = place(caps, 0.0, False, {net: net for net in caps.ports})[1]
+    array_top = place(caps, 0.0, False, {net: net for net, _, _ in caps.ports})[1]
     place(amplifier, 0.0, False, dict(zip(subckts["scrib_amp"].ports, devices["xamp"].nodes)), floor=array_top + 1.0)
 
-    left = min(min(xs) for xs in reach.values() if xs) - 1.0
     for net, xs in reach.items():
         layer = "metal5" if net in PHASES else "metal3"
-        kit.wire(cell, layer, left, tracks[net], max(xs), tracks[net])
-        kit.label(cell, layer, net, left + 0.2, tracks[net])
+        # a net with one stub still gets a track long enough for the metal's area rule
+        kit.wire(cell, layer, min(xs), tracks[net], max(max(xs), min(xs) + 0.8), tracks[net])
+        kit.label(cell, layer, net, min(xs), tracks[net])
     return cell
 
 
