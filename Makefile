@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check layout extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings layout extract clean
 
 all: netlists
 
@@ -64,6 +64,9 @@ baseline-check: netlists
 
 tolerance-check: netlists
 	$(PYTHON) -m scrib.records tolerance
+
+crossings: netlists
+	$(PYTHON) -m scrib.records crossings
 
 # drawn core: GDS and LVS netlist under build/, the picture in doc/ (generated, committed)
 KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
