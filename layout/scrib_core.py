@@ -380,12 +380,26 @@ def core(subckts):
     return cell
 
 
+# kit devices as the kit's LVS deck reads them, by element letter
+ELEMENTS = {"sg13_lv_nmos": "m", "sg13_lv_pmos": "m", "cap_cmim": "c", "isolbox": "d"}
+
+
 def write_schematic():
-    """The netlists that LVS compares, without the wire estimates that the drawn core replaces."""
+    """The netlists that LVS compares, without the wire estimates that the drawn core replaces.
+
+    Kit devices are written as elements (m, c, d) rather than subcircuit calls, because the kit's
+    KLayout reader takes every x line as a call of a subcircuit.
+    """
     lines = ["* scrib_core for LVS, written by layout/scrib_core.py"]
     for name in ["scrib_bsw", "scrib_amp", "scrib_core"]:
-        text = (SPICE / f"{name}.spice").read_text().splitlines()
-        lines += [line for line in text if not line.lower().startswith("cw_")]
+        for line in netlist.logical_lines((SPICE / f"{name}.spice").read_text()):
+            words = line.split()
+            if words[0].lower().startswith("cw_"):
+                continue
+            model = [word for word in words if "=" not in word][-1].lower()
+            if words[0][0].lower() == "x" and model in ELEMENTS:
+                words[0] = ELEMENTS[model] + words[0]
+            lines.append(" ".join(words))
     SCHEMATIC.parent.mkdir(parents=True, exist_ok=True)
     SCHEMATIC.write_text("\n".join(lines) + "\n")
 
