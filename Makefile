@@ -74,5 +74,9 @@ layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m layout.scrib_core
 	$(PYTHON) -m layout.picture build/gds/scrib_core.gds doc/scrib_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
 
+# the core's extracted netlist under build/extracted, never committed
+extract: layout
+	$(PYTHON) -m layout.extract
+
 clean:
 	rm -rf build
