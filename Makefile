@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings layout extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings layout core-lvs extract clean
 
 all: netlists
 
@@ -73,6 +73,10 @@ KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m layout.scrib_core
 	$(PYTHON) -m layout.picture build/gds/scrib_core.gds doc/scrib_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
+
+# LVS of the core by the kit's KLayout deck, while signoff refuses the isolbox
+core-lvs: layout
+	$(PYTHON) -m layout.lvs
 
 # the core's extracted netlist under build/extracted, never committed
 extract: layout
