@@ -170,3 +170,46 @@ Simulator tolerance in the impulse figures
    integrate every Newton error of reltol 1e-4. The baseline-check record shows 1 % of f3db
    between reltol 1e-4 and 1e-5. CI keeps 1e-4 for its run time, and the figures are read with
    that error in mind.
+
+Drawn core (scrib_core)
+-----------------------
+
+Inline comments read as nodes by the kit's LVS reader
+   The first run of the kit's KLayout LVS deck on the core compared against an empty schematic.
+   KLayout's SPICE reader takes the amplifier's inline "$" comments as nodes and makes a
+   subcircuit of every device call, so no circuit of ours held a device. The LVS schematic
+   (build/lvs/scrib_core.spice, written by layout/scrib_core.py) now drops the comments and writes
+   every kit device as an element (m, c and d for the isolbox) instead of an x line.
+
+Substrate taps and the isolbox ring in the kit's deck
+   With the schematic read, the deck still did not match. It extracts each ptap1 as a device
+   between the tie and the substrate, where the schematic has one net, and it never joins nBuLay
+   to NWell, so the ring terminal of every isolbox came out as a net of its own ($2, $4, $5 and
+   $6) instead of VDD. layout/lvs.py (make core-lvs) takes taps as wires, as signoff does, and
+   ties each ring terminal to the net that its ring contacts are on, found by probing the drawn
+   layout, so that an unconnected ring still fails. The core then matches with 78 devices after
+   the dummies are dropped. A wrong capacitor side and a wrong switch width planted in a copy of
+   the schematic were both reported.
+
+signoff refuses the isolbox in a schematic (tool)
+   signoff's LVS of the core stops before the deck runs with "in the schematic, xs1/Xdxiso uses
+   isolbox, which is neither a defined subcircuit nor a device of the kit", for each switch and
+   whether the isolbox is written as an x or a d line. Its extraction of the one-switch test cell
+   (tests/cases/bsw_extract.toml) asks for the project's own netlist, as documented. The core's
+   LVS through signoff stands on the pending list with a "tool:" reason, and make core-lvs is the
+   check until signoff takes the isolbox.
+
+Negative capacitance in Magic's hierarchical extraction
+   Magic's hierarchical netlist of the core holds -13.5 fF of correction capacitance between the
+   core and nets inside the switches and the amplifier, which no subcircuit of one switch can
+   hold. layout/extract.py takes the capacitance from Magic's flat extraction instead (912 fF, all
+   positive) and gives each switch and the amplifier its own copy of its subcircuit
+   (scrib_bsw_xs1 and so on), with an added port for each core net that couples into it, so
+   that every net keeps its schematic path (xcore.xs1.g).
+
+No operating point in the stability bench at -40 C
+   The first run of the stability bench on the extracted core at tt failed at -40 C with
+   "Transient op failed, timestep too small". With the phases held off, R1 and R2 are held only
+   by capacitors and off switches. The core's configuration now takes the whole circuit's
+   simulator options, whose 1 Tohm shunt (rshunt=1e12) gives those nodes a DC path, and the row
+   then ran at all 12 points.
