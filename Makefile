@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy layout core-lvs extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy layout core-lvs extract extracted-case function-extracted clean
 
 all: netlists
 
@@ -102,6 +102,25 @@ core-lvs: layout
 # the core's extracted netlist under build/extracted, never committed
 extract: layout
 	$(PYTHON) -m layout.extract
+
+# the whole-circuit benches on the extracted core (tests/cases/scrib_extracted.toml), from copies
+# whose fixtures leave the core to signoff and which read the amplifier and switch copies themselves
+CASE_BENCHES = impulse function wake supply powerdown hd3 noise
+extracted-case: netlists extract
+	mkdir -p build/cases
+	for fixture in fixture fixture_event; do \
+	  { echo "* written by make extracted-case from benches/$$fixture.inc, without the core's schematic"; \
+	    grep -v '/spice/scrib_core.spice$$' benches/$$fixture.inc; } > build/cases/$$fixture.inc; \
+	done
+	for bench in $(CASE_BENCHES); do \
+	  blocks=$$(for cell in scrib_amp scrib_bsw; do grep -q " $$cell$$" benches/$$bench.sp && printf '\\n.include $$ROOT/spice/%s.spice' $$cell; done); \
+	  sed -e 's|$$ROOT/benches/fixture|$$ROOT/build/cases/fixture|' \
+	      -e "1a * written by make extracted-case from benches/$$bench.sp$$blocks" \
+	      benches/$$bench.sp > build/cases/$$bench.sp; \
+	done
+
+function-extracted: extracted-case
+	$(SIGNOFF) sim tests/cases/scrib_extracted.toml function $(TYPICAL) --out build/signoff/function_extracted
 
 clean:
 	rm -rf build
