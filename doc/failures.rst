@@ -219,12 +219,19 @@ Substrate taps and the isolbox ring in the kit's deck
    the schematic were both reported.
 
 signoff refuses the isolbox in a schematic (tool)
-   signoff's LVS of the core stops before the deck runs with "in the schematic, xs1/Xdxiso uses
-   isolbox, which is neither a defined subcircuit nor a device of the kit", for each switch and
-   whether the isolbox is written as an x or a d line. Its extraction of the one-switch test cell
-   (tests/cases/bsw_extract.toml) asks for the project's own netlist, as documented. The core's
-   LVS through signoff stands on the pending list with a "tool:" reason, and make core-lvs is the
-   check until signoff takes the isolbox.
+   signoff's LVS of the core stops before the comparison with "in the schematic, xs1/Xdxiso uses
+   isolbox, which is neither a defined subcircuit nor a device of the kit", for each switch. It
+   extracts the layout with the kit's KLayout deck, as its note says, so only the schematic side
+   is refused. We tried every form that the kit's own netlists use for the instance, each in a
+   copy of the LVS schematic run with --only lvs: the xschem netlist line (an x line with l and
+   w), the qucs-s line (w first), the xschem LVS line (a d element), a d element with the a and
+   p that the kit's LVS reader takes, the bipolar form that the reader also takes (a q element),
+   an x line with the kit's own isolbox subcircuit from its ngspice diode models pasted in
+   (signoff drops that subcircuit from its copy), and an x line after an include of those
+   models. All were refused with the same message. The one-switch test cell
+   (tests/cases/bsw_extract.toml) shows that its extraction asks for the project's own netlist,
+   as documented. The core's LVS through signoff stands on the pending list with a "tool:"
+   reason that names these forms, and make core-lvs is the check until signoff takes the isolbox.
 
 Negative capacitance in Magic's hierarchical extraction
    Magic's hierarchical netlist of the core holds -13.5 fF of correction capacitance between the
