@@ -62,6 +62,8 @@ def mend(lvs, circuit):
     notes = []
     buried = layers_on(lvs, NBULAY)
     contacts = layers_on(lvs, CONT)[0]
+    # joined nets carry every name they took in, so notes give the names before any join
+    names = {net.cluster_id: net.expanded_name() for net in circuit.each_net()}
     for device in list(circuit.each_device()):
         kind = device.device_class().name.lower()
         if kind in TAPS:
@@ -80,8 +82,8 @@ def mend(lvs, circuit):
             if target is None:
                 notes.append(f"isolbox {device.expanded_name()}: no named net ties its ring")
                 continue
+            notes.append(f"isolbox {device.expanded_name()}: ring {ring.expanded_name()} tied to {names.get(target.cluster_id, target.expanded_name())}")
             circuit.join_nets(target, ring)
-            notes.append(f"isolbox {device.expanded_name()}: ring tied to {target.expanded_name()}")
     return notes
 
 
