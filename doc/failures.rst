@@ -255,7 +255,7 @@ No operating point in the stability bench at -40 C
    to 29.35 dB. The extraction puts 29 fF of wiring on R1 and 34 fF on R2 at the core level (16 fF
    of each to VSS, most of the rest to OUT, PHI1 and IN), where the schematic has 2 fF estimates,
    and the compensation search took its node parasitics from the schematic. CR1 and CR2 are one
-   95 fF unit each, so the branch capacitors grew by about a third. With those capacitors of R1
+   95 fF unit each, so that wiring is about a third of each branch capacitor. With those capacitors of R1
    and R2 taken out of a copy of the extraction, the same run gives 0.898 MHz, which confirms
    that f3db follows the branch nodes' wiring. The fix is to run the compensation search again
    with the node parasitics of the extracted core, then redraw and extract the array with the
