@@ -249,14 +249,14 @@ No operating point in the stability bench at -40 C
    then ran at all 12 points.
 
 -3 dB frequency too high on the extracted core (open)
-   The impulse bench on the extracted core (tests/cases/scrib_extracted.toml, tt, 1.2 V, 27 C)
-   gave 1.102 MHz against at most 1.08 MHz, where the schematic gives 0.996 MHz at the same
-   point. The gain at 10 kHz moved from 0.13 to -0.39 dB and the attenuation at 6 MHz from 30.99
-   to 29.35 dB. The extraction puts 29 fF of wiring on R1 and 34 fF on R2 at the core level (16 fF
-   of each to VSS, most of the rest to OUT, PHI1 and IN), where the schematic has 2 fF estimates,
-   and the compensation search took its node parasitics from the schematic. CR1 and CR2 are one
-   95 fF unit each, so that wiring is about a third of each branch capacitor. With those capacitors of R1
-   and R2 taken out of a copy of the extraction, the same run gives 0.898 MHz, which confirms
-   that f3db follows the branch nodes' wiring. The fix is to run the compensation search again
-   with the node parasitics of the extracted core, then redraw and extract the array with the
-   new capacitors. It has not been done yet.
+   The impulse bench on the extracted core (tests/cases/scrib_extracted.toml, tt, 1.2 V, 27 C) gave
+   1.102 MHz against at most 1.08 MHz, where the schematic gives 0.996 MHz at the same point. The
+   gain at 10 kHz moved from 0.13 to -0.39 dB and the attenuation at 6 MHz from 30.99 to 29.35 dB.
+   The extraction puts 29 fF of wiring on R1 and 34 fF on R2 at the core level (16 fF of each to
+   VSS, most of the rest to OUT, PHI1 and IN), where the schematic has 2 fF estimates, and the
+   compensation search took its node parasitics from the schematic. CR1 and CR2 are one 95 fF unit
+   each, so that wiring is about a third of each branch capacitor. With those capacitors of R1 and
+   R2 taken out of a copy of the extraction, the same run gives 0.898 MHz, which confirms that f3db
+   follows the branch nodes' wiring. The fix is to run the compensation search again with the node
+   parasitics of the extracted core, then redraw and extract the array with the new capacitors. It
+   has not been done yet.
