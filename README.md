@@ -33,7 +33,7 @@ simulation. Every device is an sg13_lv MOS or a cap_cmim.
 ## Results
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads; the core is not drawn yet). "CI run" is the `signoff run` of `.ci/run` on a clean clone
+wire loads; the extracted core is in "Core layout" below). "CI run" is the `signoff run` of `.ci/run` on a clean clone
 of commit 18a7753, whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`. The simulator
 integrates with trapezoidal steps at reltol 1e-4 (see `runs/tolerance_check.csv`). The
 specification's limits are in `signoff/scrib.limits.toml`, and rows still open are in
@@ -111,9 +111,47 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 Other targets: `make blocks` runs the block benches at typical, `make tables` rebuilds the gm/ID
 and gate delay tables, `make compensate` repeats the CF search and rewrites the core's capacitors,
-`make baseline-check` records the impulse at two delays and two tolerances, `make tolerance-check`
+`make layout`, `make extract` and `make core-lvs` draw, extract and check the core,
+`make function-extracted` runs the function bench on its extraction, `make baseline-check` records the impulse at two delays and two tolerances, `make tolerance-check`
 records the impulse, function and hd3 benches at tt under several simulator settings, and
 `make hd3-long` records HD3 over eight periods.
+
+## Core layout
+
+The core (`scrib_core`) is drawn from the kit's PCells by `make layout`, which writes the GDS and
+the LVS netlist under `build/` and the picture `doc/scrib_core_layout.png` (drawn layout of the
+GDS from `make layout`). It measures 205 by 164 um. `make extract` writes the core's extracted
+netlist, which keeps the schematic's instances and net names (`xcore.xs1.g`) and adds Magic's
+wiring capacitance (912 fF), and `make core-lvs` compares the layout with the schematic in the
+kit's KLayout deck, because signoff's schematic reader refuses the isolbox.
+
+The core has its own configuration, `signoff/scrib_core.toml`, with the stability row on the
+extracted core. Its whole run takes 29 s of wall clock and ends in `SIGNOFF OPEN`, with the LVS item
+pending on the tool.
+
+| Figure | Limit | Extracted core | Run |
+|---|---|---|---|
+| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 0.37 (worst at ss, -40 C, 1.26 V) | scrib_core run, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
+| 1 dB bandwidth of OUT against B (MHz) | printed | 88 to 145 | same |
+
+`make function-extracted` runs the function bench at typical on the extracted core, from
+`tests/cases/scrib_extracted.toml`, a copy of the whole-circuit configuration with the drawn core
+in place of its amplifier and switches. At tt, 1.2 V and 27 C it compares with the schematic as
+follows.
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| Rejection of the 6 MHz blocker (dB) | 30.97 | 29.24 |
+| Switch stress margin (mV) | -226.7 | -250.8 |
+| Gate-bulk maximum of boosted NMOS (V) | 1.76 | 1.59 |
+| Output DC offset against IN (mV) | -21.9 | -47.2 |
+| Gain at 10 kHz (dB), impulse bench | 0.13 | -0.39 |
+| -3 dB frequency (MHz), impulse bench | 0.996 | 1.102 |
+| Attenuation at 6 MHz (dB), impulse bench | 30.99 | 29.35 |
+
+The -3 dB frequency on the extracted core is above its limit of 1.08 MHz, because the wiring on
+R1 and R2 adds to the one-unit branch capacitors (see `doc/failures.rst`), so the capacitors
+must be compensated again on the extraction.
 
 ## Layout of the repository
 
@@ -126,6 +164,7 @@ records the impulse, function and hd3 benches at tt under several simulator sett
 | `scrib/` | design model of H(z), compensation search, sizing tables, measurements |
 | `tables/` | gm/ID and gate delay tables written by `make tables` |
 | `runs/` | records of the design steps and of longer runs |
+| `layout/` | the core's drawing script, its extraction, its KLayout LVS and our geometry figures |
 | `doc/` | design review, port note and failure log |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 
