@@ -32,12 +32,12 @@ simulation. Every device is an sg13_lv MOS or a cap_cmim.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads), and those of the extracted core are under "Core layout". "CI run" is the
-`signoff run` of `.ci/run` on a clean clone of commit 18a7753, whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`. The simulator
-integrates with trapezoidal steps at reltol 1e-4 (see `runs/tolerance_check.csv`). The
-specification's limits are in `signoff/scrib.limits.toml`, and rows still open are in
-`signoff/pending`.
+Every figure below is from the schematic (transistor netlists with junction areas and estimated wire
+loads), and those of the extracted core are under "Core layout". "CI run" is the `signoff run` of
+`.ci/run` on a clean clone of commit 18a7753, whose runs are kept in
+`build/signoff/scrib/spec/BENCH/POINT/`. The simulator integrates with trapezoidal steps at reltol
+1e-4 (see `runs/tolerance_check.csv`). The specification's limits are in
+`signoff/scrib.limits.toml`, and rows still open are in `signoff/pending`.
 
 | Figure | Limit | tt | ss and ff | Run |
 |---|---|---|---|---|
