@@ -257,6 +257,9 @@ No operating point in the stability bench at -40 C
    compensation search took its node parasitics from the schematic. CR1 and CR2 are one 95 fF unit
    each, so that wiring is about a third of each branch capacitor. With those capacitors of R1 and
    R2 taken out of a copy of the extraction, the same run gives 0.898 MHz, which confirms that f3db
-   follows the branch nodes' wiring. The fix is to run the compensation search again with the node
-   parasitics of the extracted core, then redraw and extract the array with the new capacitors. It
-   has not been done yet.
+   follows the branch nodes' wiring. With CR1 and CR2 alone cut to 80 fF in copies of both netlists,
+   the extracted core gives 0.980 MHz, and with 70 fF 0.901 MHz, so about 84 fF brings it back to
+   1 MHz. The gain at 10 kHz reads -0.45 and -0.52 dB in those two runs, against at least -0.5 dB,
+   so the gain needs its own margin on the extraction too. The fix is to run the compensation search
+   again with the node parasitics of the extracted core, then redraw and extract the array with the
+   new capacitors. It has not been done yet.
