@@ -231,3 +231,69 @@ Supply and wake benches over their CPU budgets (open)
    with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
    transistors, which the bench keeps because their current and the preset's release are part of
    its figures.
+
+Drawn core (scrib_core)
+-----------------------
+
+Inline comments read as nodes by the kit's LVS reader
+   The first run of the kit's KLayout LVS deck on the core compared against an empty schematic.
+   KLayout's SPICE reader takes the amplifier's inline "$" comments as nodes and makes a
+   subcircuit of every device call, so no circuit of ours held a device. The LVS schematic
+   (build/lvs/scrib_core.spice, written by layout/scrib_core.py) now drops the comments and writes
+   every kit device as an element (m, c and d for the isolbox) instead of an x line.
+
+Substrate taps and the isolbox ring in the kit's deck
+   With the schematic read, the deck still did not match. It extracts each ptap1 as a device
+   between the tie and the substrate, where the schematic has one net, and it never joins nBuLay
+   to NWell, so the ring terminal of every isolbox came out as a net of its own ($2, $4, $5 and
+   $6) instead of VDD. layout/lvs.py (make core-lvs) takes taps as wires, as signoff does, and
+   ties each ring terminal to the net that its ring contacts are on, found by probing the drawn
+   layout, so that an unconnected ring still fails. The core then matches with 78 devices after
+   the dummies are dropped. A wrong capacitor side and a wrong switch width planted in a copy of
+   the schematic were both reported.
+
+signoff refuses the isolbox in a schematic (tool)
+   signoff's LVS of the core stops before the comparison with "in the schematic, xs1/Xdxiso uses
+   isolbox, which is neither a defined subcircuit nor a device of the kit", for each switch. It
+   extracts the layout with the kit's KLayout deck, as its note says, so only the schematic side
+   is refused. We tried every form that the kit's own netlists use for the instance, each in a
+   copy of the LVS schematic run with --only lvs: the xschem netlist line (an x line with l and
+   w), the qucs-s line (w first), the xschem LVS line (a d element), a d element with the a and
+   p that the kit's LVS reader takes, the bipolar form that the reader also takes (a q element),
+   an x line with the kit's own isolbox subcircuit from its ngspice diode models pasted in
+   (signoff drops that subcircuit from its copy), and an x line after an include of those
+   models. All were refused with the same message. The one-switch test cell
+   (tests/cases/bsw_extract.toml) shows that its extraction asks for the project's own netlist,
+   as documented. The core's LVS through signoff stands on the pending list with a "tool:"
+   reason that names these forms, and make core-lvs is the check until signoff takes the isolbox.
+
+Negative capacitance in Magic's hierarchical extraction
+   Magic's hierarchical netlist of the core holds -13.5 fF of correction capacitance between the
+   core and nets inside the switches and the amplifier, which no subcircuit of one switch can
+   hold. layout/extract.py takes the capacitance from Magic's flat extraction instead (912 fF, all
+   positive) and gives each switch and the amplifier its own copy of its subcircuit
+   (scrib_bsw_xs1 and so on), with an added port for each core net that couples into it, so
+   that every net keeps its schematic path (xcore.xs1.g).
+
+No operating point in the stability bench at -40 C
+   The first run of the stability bench on the extracted core at tt failed at -40 C with
+   "Transient op failed, timestep too small". With the phases held off, R1 and R2 are held only
+   by capacitors and off switches. The core's configuration now takes the whole circuit's
+   simulator options, whose 1 Tohm shunt (rshunt=1e12) gives those nodes a DC path, and the row
+   then ran at all 12 points.
+
+-3 dB frequency too high on the extracted core (open)
+   The impulse bench on the extracted core (tests/cases/scrib_extracted.toml, tt, 1.2 V, 27 C) gave
+   1.102 MHz against at most 1.08 MHz, where the schematic gives 0.996 MHz at the same point. The
+   gain at 10 kHz moved from 0.13 to -0.39 dB and the attenuation at 6 MHz from 30.99 to 29.35 dB.
+   The extraction puts 29 fF of wiring on R1 and 34 fF on R2 at the core level (16 fF of each to
+   VSS, most of the rest to OUT, PHI1 and IN), where the schematic has 2 fF estimates, and the
+   compensation search took its node parasitics from the schematic. CR1 and CR2 are one 95 fF unit
+   each, so that wiring is about a third of each branch capacitor. With those capacitors of R1 and
+   R2 taken out of a copy of the extraction, the same run gives 0.898 MHz, which confirms that f3db
+   follows the branch nodes' wiring. With CR1 and CR2 alone cut to 80 fF in copies of both netlists,
+   the extracted core gives 0.980 MHz, and with 70 fF 0.901 MHz, so about 84 fF brings it back to
+   1 MHz. The gain at 10 kHz reads -0.45 and -0.52 dB in those two runs, against at least -0.5 dB,
+   so the gain needs its own margin on the extraction too. The fix is to run the compensation search
+   again with the node parasitics of the extracted core, then redraw and extract the array with the
+   new capacitors. It has not been done yet.
