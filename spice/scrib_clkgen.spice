@@ -42,56 +42,59 @@ xme2p en2 y2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u
 xmh2n x2 ckb en2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xmh2p x2 clk en2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* phase 1 gate, NAND3 of ck, fb2 and en1
+* phase 1 gate, NAND3 of ck, phi2b and en1
 * 2.5 um NMOS so the three-high stack falls like a size 2 inverter into 15 fF of driver gates
 * 1.5 um PMOS, the rising n1 ends phase 1 and only needs to beat the feedback delay
 xmna1 n1 ck na1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmna2 na1 fb2 na2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmna2 na1 phi2b na2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmna3 na2 en1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmpa1 n1 ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpa2 n1 fb2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpa2 n1 phi2b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpa3 n1 en1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* phase 2 gate, NAND3 of ckl, fb1 and en2
+* phase 2 gate, NAND3 of ckl, phi1b and en2
 xmnb1 n2 ckl nb1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmnb2 nb1 fb1 nb2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmnb2 nb1 phi1b nb2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmnb3 nb2 en2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmpb1 n2 ckl vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpb2 n2 fb1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpb2 n2 phi1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpb3 n2 en2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * phase 1 drivers
+* Each phib low pulse must enclose its phase's high pulse at both edges, because the bootstrap
+* needs its bottom plate released before phi lifts its gate and held until phi has let go.
+* phi1 follows n1 three stages late, and phi1b is the AND of n1 and that two-stage copy, so
+* phi1b falls with n1 and rises with the copy, one stage ahead and one stage behind phi1.
+* size 2, into the delay inverter and the phi1b NAND
+xma1n a1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xma1p a1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* size 3 pre-driver into the 10 fF of the phi1 driver and a NAND input
+xmb1n b1 a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb1p b1 a1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 3.5/7 um, size 7, for edges under 100 ps at ss into 35 fF (table: inv 8 at 50 fF, 35 ps slew)
-* phi1 is one stage from n1 and phi1b two, so phi1b lags phi1 by about 25 ps
-xmd1an phi1 n1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
-xmd1ap phi1 n1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-* size 2 pre-driver into the 10 fF of the phi1b driver
-xmp1n p1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp1p p1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd1bn phi1b p1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
-xmd1bp phi1b p1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+xmd1an phi1 b1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
+xmd1ap phi1 b1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+* NAND2 pre-driver of phi1b, size 3 into the 10 fF of its driver
+xmm1n1 m1 n1 mm1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmm1n2 mm1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmm1p1 m1 n1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmm1p2 m1 b1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmd1bn phi1b m1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
+xmd1bp phi1b m1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 
 * phase 2 drivers
-xmd2an phi2 n2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
-xmd2ap phi2 n2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-xmp2n p2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp2p p2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd2bn phi2b p2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
-xmd2bp phi2b p2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-
-* feedback delay from phi1b to the phase 2 gate
-* We close the loop from the loaded output, so phase 2 waits until phi1 has really fallen.
-* 0.3/0.6 um minimum inverters, two of them set the non-overlap near 300 ps at tt
-xmf1an f1a phi1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xmf1ap f1a phi1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xmf1bn fb1 f1a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xmf1bp fb1 f1a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-
-* feedback delay from phi2b to the phase 1 gate
-xmf2an f2a phi2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xmf2ap f2a phi2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xmf2bn fb2 f2a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xmf2bp fb2 f2a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xma2n a2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xma2p a2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb2n b2 a2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb2p b2 a2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd2an phi2 b2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
+xmd2ap phi2 b2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+xmm2n1 m2 n2 mm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmm2n2 mm2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmm2p1 m2 n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmm2p2 m2 b2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmd2bn phi2b m2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
+xmd2bp phi2b m2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 
 * wire estimates
 cw_ck ck vss 2f
@@ -99,6 +102,8 @@ cw_ckb ckb vss 2f
 cw_ckl ckl vss 2f
 cw_n1 n1 vss 2f
 cw_n2 n2 vss 2f
-cw_fb1 fb1 vss 3f
-cw_fb2 fb2 vss 3f
+cw_b1 b1 vss 2f
+cw_b2 b2 vss 2f
+cw_m1 m1 vss 2f
+cw_m2 m2 vss 2f
 .ends

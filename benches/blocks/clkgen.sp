@@ -43,6 +43,20 @@ meas tran t2r when v(phi2)=$&half rise=1 from=300n
 meas tran t2f when v(phi2)=$&half fall=1 from=300n
 meas tran t1r when v(phi1)=$&half rise=1 from=300n
 
+* enclosure of each phase by its phib, the phib edge just before a phase rise and just after its fall
+let t1bf = -1
+let t1br = -1
+let t2bf = -1
+let t2br = -1
+let from1r = t1r - 1n
+let from1f = t1f - 1n
+let from2r = t2r - 1n
+let from2f = t2f - 1n
+meas tran t1bf when v(phi1b)=$&half fall=1 from=$&from1r
+meas tran t1br when v(phi1b)=$&half rise=1 from=$&from1f
+meas tran t2bf when v(phi2b)=$&half fall=1 from=$&from2r
+meas tran t2br when v(phi2b)=$&half rise=1 from=$&from2f
+
 * 10-90% edges of the four outputs
 let e1r = -1
 let e1f = -1
@@ -91,6 +105,9 @@ let ok = 1
 if t1f < 0 | t2r < 0 | t2f < 0 | t1r < 0
   let ok = 0
 end
+if t1bf < 0 | t1br < 0 | t2bf < 0 | t2br < 0
+  let ok = 0
+end
 if e1r < 0 | e1f < 0 | e1br < 0 | e1bf < 0 | e2r < 0 | e2f < 0 | e2br < 0 | e2bf < 0
   let ok = 0
 end
@@ -127,6 +144,24 @@ else
   let phase_min_ps = vecmin(widths)*1e12
   echo "nonoverlap_12_ps = $&nonoverlap_12_ps"
   echo "nonoverlap_21_ps = $&nonoverlap_21_ps"
+  let lead_1_ps = (t1r - t1bf)*1e12
+  let lag_1_ps = (t1br - t1f)*1e12
+  let lead_2_ps = (t2r - t2bf)*1e12
+  let lag_2_ps = (t2br - t2f)*1e12
+  let lead_min_ps = lead_1_ps
+  if lead_2_ps < lead_min_ps
+    let lead_min_ps = lead_2_ps
+  end
+  let lag_min_ps = lag_1_ps
+  if lag_2_ps < lag_min_ps
+    let lag_min_ps = lag_2_ps
+  end
+  echo "lead_1_ps = $&lead_1_ps"
+  echo "lag_1_ps = $&lag_1_ps"
+  echo "lead_2_ps = $&lead_2_ps"
+  echo "lag_2_ps = $&lag_2_ps"
+  echo "lead_min_ps = $&lead_min_ps"
+  echo "lag_min_ps = $&lag_min_ps"
   echo "edge_max_ps = $&edge_max_ps"
   echo "phase_min_ps = $&phase_min_ps"
 end
