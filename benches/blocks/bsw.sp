@@ -1,6 +1,6 @@
 scrib_bsw block bench
 
-* two-inverter phase driver, phase line to the switch as a wire estimate
+* static phase driver for the power-down copy
 .subckt bench_driver in out vdd vss
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp1 mid in vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -10,53 +10,85 @@ cw_mid mid vss 1f
 cw_out out vss 5f
 .ends bench_driver
 
-* phase sources, phib low 100 ps longer than phi is high on each side
+* amplifier on a tap, as OUT holds the taps of three switches in the core
+* Its own bias copy, 1 pF load and the C1 branch, input held at the level of the tap.
+.subckt bench_tap out vdd vss level=0.6
+vlevel in vss {level}
+iref vdd ibias 10u
+rref vdd ibias 1meg
+xbias ibias vdd vbn vdd vss scrib_bias
+xamp in out vdd vbn vdd vss scrib_amp
+cload out vss 1p
+c1 out a 2.2p
+ca a vss 0.35p
+rdc a vss 1g
+.ends bench_tap
+
+* clock and enable
+* The phases come from the clock generator itself, phase 1 high from about 2 ns in each 10 ns.
+* One copy drives each switch under test on phase 1, with wire and a second switch's gates as load.
 vdd vdd 0 {vdd}
-vphi_src phi_src 0 pulse(0 {vdd} 2n 100p 100p 4.5n 10n)
-vphib_src phib_src 0 pulse({vdd} 0 1.9n 100p 100p 4.7n 10n)
+vclk clksrc 0 pulse(0 {vdd} 1.4n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
+ven clk_en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vddtap vddtap 0 {vdd}
 
 * on-resistance at 0.4, 0.6 and 0.8 V with 10 mV across the switch
 vdd04 vdd04 0 {vdd}
-xdrv04a phi_src phi04 vdd04 0 bench_driver
-xdrv04b phib_src phib04 vdd04 0 bench_driver
+xck04 clk clk_en phi04 phib04 p2_04 p2b_04 vdd04 0 scrib_clkgen
+cl04 phi04 0 10f
+cl04b phib04 0 10f
+cl04p p2_04 0 10f
+cl04pb p2b_04 0 10f
+xtap04 out04 vddtap 0 bench_tap level=0.4
+vtap04 out04 tap04 0
 va04 a04 0 0.395
 vb04 b04 0 0.405
-vtap04 tap04 0 0.4
 x04 a04 b04 tap04 phi04 phib04 vdd04 0 scrib_bsw
 
 vdd06 vdd06 0 {vdd}
 vdd06d vdd06d 0 {vdd}
-xdrv06a phi_src phi06 vdd06d 0 bench_driver
-xdrv06b phib_src phib06 vdd06d 0 bench_driver
+xck06 clk clk_en phi06 phib06 p2_06 p2b_06 vdd06d 0 scrib_clkgen
+cl06 phi06 0 10f
+cl06b phib06 0 10f
+cl06p p2_06 0 10f
+cl06pb p2b_06 0 10f
+xtap06 out06 vddtap 0 bench_tap level=0.6
+vtap06 out06 tap06 0
 va06 a06 0 0.595
 vb06 b06 0 0.605
-vtap06 tap06 0 0.6
 x06 a06 b06 tap06 phi06 phib06 vdd06 0 scrib_bsw
 
 vdd08 vdd08 0 {vdd}
-xdrv08a phi_src phi08 vdd08 0 bench_driver
-xdrv08b phib_src phib08 vdd08 0 bench_driver
+xck08 clk clk_en phi08 phib08 p2_08 p2b_08 vdd08 0 scrib_clkgen
+cl08 phi08 0 10f
+cl08b phib08 0 10f
+cl08p p2_08 0 10f
+cl08pb p2b_08 0 10f
+xtap08 out08 vddtap 0 bench_tap level=0.8
+vtap08 out08 tap08 0
 va08 a08 0 0.795
 vb08 b08 0 0.805
-vtap08 tap08 0 0.8
 x08 a08 b08 tap08 phi08 phib08 vdd08 0 scrib_bsw
 
+* capacitance at a and injection into b share one clock generator and one tap
+xckci clk clk_en phici phibci p2_ci p2b_ci vdd 0 scrib_clkgen
+cl2ci p2_ci 0 10f
+cl2cib p2b_ci 0 10f
+xtapci outci vddtap 0 bench_tap level=0.6
+
 * capacitance at a from 50 mV steps with b open, on phase at 53 ns, off phase at 59 ns
-xdrvca phi_src phica vdd 0 bench_driver
-xdrvcb phib_src phibca vdd 0 bench_driver
 vacap acap 0 pwl(0 0.6 53n 0.6 53.1n 0.65 59n 0.65 59.1n 0.6)
-vtapcap tapcap 0 0.6
+vtapcap outci tapcap 0
 cw_bcap bcap 0 1f
-xcap acap bcap tapcap phica phibca vdd 0 scrib_bsw
+xcap acap bcap tapcap phici phibci vdd 0 scrib_bsw
 
 * injection into 100 fF on b, a at 0.6 V through 1 kohm
-xdrvia phi_src phiinj vdd 0 bench_driver
-xdrvib phib_src phibinj vdd 0 bench_driver
 vainj ainj_src 0 0.6
 rainj ainj_src ainj 1k
-vtapinj tapinj 0 0.6
+vtapinj outci tapinj 0
 cbinj binj 0 100f
-xinj ainj binj tapinj phiinj phibinj vdd 0 scrib_bsw
+xinj ainj binj tapinj phici phibci vdd 0 scrib_bsw
 
 * power-down, phi held low and phib high, the switch on its own supply
 vpd_phi pd_phi_src 0 0
@@ -70,9 +102,10 @@ vtappd tappd 0 0.8
 xpd apd bpd tappd phipd phibpd vddpd 0 scrib_bsw
 
 .control
-save vdd06 vdd08 a06 b06 tap06 a08 b08 tap08 phi06 phib06 phi08 phib08 binj
+save vdd04 vdd06 vdd08 a04 b04 tap04 a06 b06 tap06 a08 b08 tap08 phi04 phib04 phi06 phib06 phi08 phib08 binj
 save i(vdd06) i(vdd06d) i(vtap04) i(vtap06) i(vtap08) i(vacap) i(vb04) i(vb06) i(vb08)
 save i(vddpd) i(vbpd) xpd.g
+save x04.g x04.ct x04.cb x04.x x04.xk x04.mid
 save x06.g x06.ct x06.cb x06.x x06.xk x06.mid x08.g x08.ct x08.cb x08.x x08.xk x08.mid
 tran 10p 100n
 
@@ -99,10 +132,10 @@ echo "c_off_ff = $&c_off_ff"
 meas tran qtap04 integ i(vtap04) from=50n to=100n
 meas tran qtap06 integ i(vtap06) from=50n to=100n
 meas tran qtap08 integ i(vtap08) from=50n to=100n
-let tap_charge_fc = -qtap06 / 5 * 1e15
+let tap_charge_fc = qtap06 / 5 * 1e15
 let tap_current_ua = tap_charge_fc * 1e-15 * 100e6 * 1e6
-let tap_charge_04_fc = -qtap04 / 5 * 1e15
-let tap_charge_08_fc = -qtap08 / 5 * 1e15
+let tap_charge_04_fc = qtap04 / 5 * 1e15
+let tap_charge_08_fc = qtap08 / 5 * 1e15
 echo "tap_charge_fc = $&tap_charge_fc"
 echo "tap_current_ua = $&tap_current_ua"
 echo "tap_charge_04_fc = $&tap_charge_04_fc"
@@ -132,13 +165,24 @@ if rise08_ps > gate_rise_ps
 end
 echo "gate_rise_ps = $&gate_rise_ps"
 
-* supply of one switch with and without its two phase drivers, five whole cycles
+* supply of one switch and of its clock generator, five whole cycles
 meas tran q06 integ i(vdd06) from=50n to=100n
 meas tran q06d integ i(vdd06d) from=50n to=100n
 let idd_switch_ua = -q06 / 50e-9 * 1e6
-let idd_ua = -(q06 + q06d) / 50e-9 * 1e6
-echo "idd_ua = $&idd_ua"
+let idd_clkgen_ua = -q06d / 50e-9 * 1e6
 echo "idd_switch_ua = $&idd_switch_ua"
+echo "idd_clkgen_ua = $&idd_clkgen_ua"
+
+* lowest bottom plate, which falls below VSS if it floats while the gate is lifted
+let cb_min_mv = vecmin(v(x04.cb))
+if vecmin(v(x06.cb)) < cb_min_mv
+  let cb_min_mv = vecmin(v(x06.cb))
+end
+if vecmin(v(x08.cb)) < cb_min_mv
+  let cb_min_mv = vecmin(v(x08.cb))
+end
+let cb_min_mv = 1000 * cb_min_mv
+echo "cb_min_mv = $&cb_min_mv"
 
 * power-down current of the switch and its gate
 meas tran qpd integ i(vddpd) from=50n to=100n
@@ -151,7 +195,7 @@ echo "ipd_na = $&ipd_na"
 echo "gate_pd_mv = $&gate_pd_mv"
 echo "off_leak_pa = $&off_leak_pa"
 
-* stress over every terminal pair, a at 0.8 and 0.6 V
+* stress over every terminal pair, a at 0.8, 0.6 and 0.4 V
 define vpk(x,y) vecmax(abs(x-y))
 set pairs = ( xmsw_gs xmsw_gd xmsw_ds xmsw_sb xmsw_db )
 set pairs = ( $pairs xmchg_gs xmchg_gd xmchg_ds xmchg_sb xmchg_gb )
@@ -169,7 +213,7 @@ set pairs = ( $pairs xiso_pn )
 let worst = 0
 let worst_index = 0
 let gate_bulk_max_v = 0
-foreach k 08 06
+foreach k 08 06 04
   let pk = vector(63)
   let pk[0] = vpk(v(x{$k}.g), v(b$k))
   let pk[1] = vpk(v(x{$k}.g), v(a$k))
