@@ -1,26 +1,44 @@
 * SCRIB two-phase non-overlapping clock generator
 .subckt scrib_clkgen clk clk_en phi1 phi1b phi2 phi2b vdd vss
 
-* input buffer
-* size 2 first stage, about 4 fF on the 50 ohm pin with the latch gates
-xmib0n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmib0p ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input buffer, gated by the enable
+* The first gate is a NAND2 with clk_en, so a running CLK moves no internal node while the
+* filter is powered down. ckn and ckl are NORs with enb, so that every latch and phase gate
+* is held closed by its clock in power-down, as ckb alone would leave phase 2 armed.
+* size 2 first stage, about 6 fF on the 50 ohm pin with the latch gates and ckn
+xmib0n1 ckb clk nib0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib0n2 nib0 clk_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib0p1 ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib0p2 ckb clk_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * size 2, drives about 10 fF (table: inv 2 at 20 fF, 54 ps)
 xmib1n ck ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmib1p ck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* size 2, phase 2 clock one stage after ck so the latches close first
-xmib2n ckl ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmib2p ckl ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NOR2 of ck and enb, phase 2 clock one stage after ck so the latches close first
+xmib2n1 ckl ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmib2n2 ckl enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xmib2p1 ckl ck nib2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmib2p2 nib2 enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NOR2 of clk and enb, the low-side clock of the phase 1 latch, minimum size into one 0.3 um gate
+xmckn1 ckn clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xmckn2 ckn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xmckp1 ckn clk nckn vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmckp2 nckn enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* enable inverter with a slow pull-down
+* enb must fall after ck has risen when clk_en rises with CLK high, otherwise the NOR gives ckl a
+* pulse that can open phase 2, and it must rise at once when clk_en falls for the same reason.
+xmenn enb clk_en vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xmenp enb clk_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * enable latches
 * We pass clk_en to each phase gate through a latch that is open only while that gate is blocked
 * by its clock, because an enable rising just before a clock edge otherwise gives a runt phase that
 * is shorter than the feedback delay, and the other phase then starts on top of it. The latches
-* are clocked by clk and ckb, one stage ahead of the gate clocks ck and ckl. The NAND2 in each
-* clears it at once when clk_en falls, so power-down never waits for a clock edge.
+* are clocked by clk and its gated complements ckb and ckn, one stage ahead of the gate clocks ck
+* and ckl. The NAND2 in each clears it at once when clk_en falls, so power-down never waits for a
+* clock edge.
 * phase 1 enable, open while CLK is low
 * minimum widths, each latch drives one 4 fF NAND3 input and timing is not critical
-xmt1n x1 ckb clk_en vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xmt1n x1 ckn clk_en vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xmt1p x1 clk clk_en vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xml1n1 y1 x1 yl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xml1n2 yl1 clk_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -100,6 +118,8 @@ xmd2bp phi2b m2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.3
 cw_ck ck vss 2f
 cw_ckb ckb vss 2f
 cw_ckl ckl vss 2f
+cw_ckn ckn vss 1f
+cw_enb enb vss 1f
 cw_n1 n1 vss 2f
 cw_n2 n2 vss 2f
 cw_b1 b1 vss 2f
