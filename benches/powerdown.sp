@@ -1,6 +1,7 @@
-SCRIB power-down current with the clock held low and then high
+SCRIB power-down current with the clock held low, held high and running
 .include $ROOT/benches/fixture.inc
-vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd})
+* CLK low, then high, then running at 100 MHz from 2 us
+vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 2.005u 0 2.0051u {vdd} 2.01u {vdd} r=2u)
 ven en 0 0
 vsrc src 0 0.6
 
@@ -30,7 +31,7 @@ xsw_copy4 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 
 .control
 save i(vdd) i(vpin) i(vdd_bias) i(vdd_amp) i(vdd_clk) i(vdd_seq) i(vdd_sw)
-tran 1n 2u 0 10n uic
+tran 1n 2.6u 0 10n uic
 meas tran low avg i(vdd) from=0.8u to=1u
 meas tran high avg i(vdd) from=1.8u to=2u
 meas tran pin_low avg i(vpin) from=0.8u to=1u
@@ -58,6 +59,17 @@ echo "ipd_amp_na = $&amp_na"
 echo "ipd_clkgen_na = $&clk_na"
 echo "ipd_seq_na = $&seq_na"
 echo "ipd_switches_na = $&sw_na"
+
+* clock running, 40 whole cycles from 200 ns after it starts
+meas tran running avg i(vdd) from=2.2u to=2.6u
+meas tran clk_running avg i(vdd_clk) from=2.2u to=2.6u
+meas tran seq_running avg i(vdd_seq) from=2.2u to=2.6u
+let ipd_running = -running * 1e6
+let clk_running_na = -clk_running * 1e9
+let seq_running_na = -seq_running * 1e9
+echo "ipd_clock_running_ua = $&ipd_running"
+echo "ipd_clkgen_running_na = $&clk_running_na"
+echo "ipd_seq_running_na = $&seq_running_na"
 rusage time
 .endc
 .end
