@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy clean
 
 all: netlists
 
@@ -82,6 +82,12 @@ baseline-check: netlists
 
 tolerance-check: netlists
 	$(PYTHON) -m scrib.records tolerance
+
+crossings: netlists
+	$(PYTHON) -m scrib.records crossings
+
+accuracy: netlists
+	$(PYTHON) -m scrib.records accuracy
 
 clean:
 	rm -rf build
