@@ -104,8 +104,9 @@ xpd apd bpd tappd phipd phibpd vddpd 0 scrib_bsw
 .control
 * operating point by a short supply ramp
 * At ss, -40 C the five clock generators' off stacks leave the DC problem too stiff for gmin and
-* source stepping, and the default transient search with 100 ns steps fails as well.
-optran 1 1 1 10p 20n 5n
+* source stepping, and the default transient search with 100 ns steps fails as well. The search
+* runs 1 us, so the bias of each tap amplifier (2 pF on vbn) has settled before the clock starts.
+optran 1 1 1 1n 1u 5n
 save vdd04 vdd06 vdd08 a04 b04 tap04 a06 b06 tap06 a08 b08 tap08 phi04 phib04 phi06 phib06 phi08 phib08 binj
 save i(vdd06) i(vdd06d) i(vtap04) i(vtap06) i(vtap08) i(vacap) i(vb04) i(vb06) i(vb08)
 save i(vddpd) i(vbpd) xpd.g
