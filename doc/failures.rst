@@ -65,6 +65,13 @@ Midpoint PMOS gated by x
    Tried to stop the gate precharge through the upper discharge device, it put 1.42 V across the
    top-plate PMOS at turn-on. Reverted.
 
+No operating point in the switch bench at ss
+   Once the switch bench took its phases from five clock generators, the run at ss, -40 C stopped
+   with "Transient op failed, timestep too small", after gmin and source stepping had failed.
+   The deck now searches by a 1 us transient with 1 ns steps and a 5 ns supply ramp (optran).
+   A 20 ns search also converged, but left the tap amplifiers' bias (2 pF on vbn) unsettled, and
+   the switch then read 15 kohm.
+
 Clock generator (scrib_clkgen) and sequencer (scrib_seq)
 --------------------------------------------------------
 
@@ -186,10 +193,34 @@ Switch stress in the whole circuit (open)
    The first function run at tt gave a stress margin of -229 mV, set by the gate-source voltage
    of the x pull-down device (xmxk) of the switch between CR2 and B, against -53 mV in the switch's
    own bench, whose phases come from small bench drivers. The CI run gives -168 to -278 mV, always
-   at that device of one of the three switches between floating nodes. The waveform has not been
-   probed yet. The likely cause is the bottom plate pulled below VSS by the gate charge at
-   turn-on, before the input-side device connects it to the tap. This is not fixed and stands on
-   the pending list.
+   at that device of one of the three switches between floating nodes. The clock generator let
+   phi rise about 25 ps before phib fell, so the gate was lifted while the bottom plate was held,
+   and the plate then floated below VSS. The misses below are counted as the attempts on the
+   limit, and the row stands on the pending list.
+
+   Attempt 1. Each phib low pulse now encloses its phase at both edges (lead 35 to 63 ps, lag 54
+   to 93 ps over tt, ss and ff), and the switch bench takes its phases from the clock generator.
+   The function bench at tt, 1.2 V, 27 C then read -74.5 mV, set by the gate-drain pair of the
+   charge device (xmchg) of the switch between A and CR2. The switch bench read -61.1 mV at tt
+   and -66.5 mV at ff (the same pair) and -65.3 mV at ss (phi against VSS). The waveform at tt
+   shows the cause. Once phib has released the bottom plate, the rising phi joins xk (near
+   VDD - VT) and then x (at VDD) to it, and that charge lifts both plates together by about
+   0.25 V, because nothing but a few femtofarads of junction holds the pair. The top plate then
+   sits 60 mV above VDD over a gate that is still near VSS.
+
+   Attempt 2. A charge device of 1.2 um (from 0.6 um) holds the top plate, so the dumped charge
+   goes into the capacitor instead. The switch bench read -45.1 mV at tt, now set by the
+   bottom-plate device (xmbot) with phib at VDD over a bottom plate at -48 mV after turn-off,
+   and by phi and phib up to 42 mV above VDD at tt and 65 mV at ss. The overshoot comes just
+   before a driver's output falls, as its input edge kicks it through the gate-drain capacitance.
+
+   Attempt 3. The phase pre-drivers were made smaller (size 1.2 for the inverters, 1.8 for the
+   NAND2, from 2 and 3), which slows the kick. The switch bench read -43.8 mV at tt and -53.1 mV
+   at ss, still set by xmbot and the overshoot, and the clock generator's edges at ss went from
+   80.6 ps to 95.3 ps against 100 ps. Halving the drivers instead made the overshoot worse
+   (-69.1 mV at ss), since the same pre-driver then drives a lighter gate. What is left is a
+   bottom plate that rings about 50 mV below VSS at turn-off and phase outputs that overshoot
+   the rails by 35 to 55 mV. Neither is mended yet.
 
 Simulator tolerance in the impulse figures
    The compensation search gave 0.9997 MHz at CF 1.000 and 0.9943 MHz at CF 1.006, and the gain

@@ -10,8 +10,9 @@ xcboot ct cb cap_cmim w=7.5u l=7.5u
 * 85 fF against about 15 fF of gate and top-plate load, so the gate gets 85% of VDD above a
 
 * charge and bottom-plate devices
-xmchg ct g vdd ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* refills the 85 fF well within the off phase
+xmchg ct g vdd ct sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* 1.2 um to hold the top plate at VDD when phi dumps the charge of x and xk into the released
+* bottom plate, which otherwise lifts both plates and puts VDD + 60 mV between ct and the gate
 xmbot cb phib vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * takes the bottom plate to VSS ahead of the midpoint, wider only adds tap charge
 

@@ -86,31 +86,33 @@ xmpb3 n2 en2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u
 * size 2, into the delay inverter and the phi1b NAND
 xma1n a1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xma1p a1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* size 3 pre-driver into the 10 fF of the phi1 driver and a NAND input
-xmb1n b1 a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb1p b1 a1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* size 1.2 pre-driver into the 10 fF of the phi1 driver and a NAND input
+* A faster pre-driver kicks phi above VDD through the driver's gate-drain capacitance before
+* the driver turns over, by 65 mV at ss with size 2.
+xmb1n b1 a1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xmb1p b1 a1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 * 3.5/7 um, size 7, for edges under 100 ps at ss into 35 fF (table: inv 8 at 50 fF, 35 ps slew)
 xmd1an phi1 b1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
 xmd1ap phi1 b1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-* NAND2 pre-driver of phi1b, size 3 into the 10 fF of its driver
-xmm1n1 m1 n1 mm1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmm1n2 mm1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmm1p1 m1 n1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmm1p2 m1 b1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* NAND2 pre-driver of phi1b, size 1.8 into the 10 fF of its driver, small for the same reason
+xmm1n1 m1 n1 mm1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmm1n2 mm1 b1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmm1p1 m1 n1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+xmm1p2 m1 b1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
 xmd1bn phi1b m1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
 xmd1bp phi1b m1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 
 * phase 2 drivers
 xma2n a2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xma2p a2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb2n b2 a2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb2p b2 a2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb2n b2 a2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xmb2p b2 a2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xmd2an phi2 b2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
 xmd2ap phi2 b2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-xmm2n1 m2 n2 mm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmm2n2 mm2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmm2p1 m2 n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmm2p2 m2 b2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmm2n1 m2 n2 mm2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmm2n2 mm2 b2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmm2p1 m2 n2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+xmm2p2 m2 b2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
 xmd2bn phi2b m2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.6p ps=8.36u pd=4.18u
 xmd2bp phi2b m2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 
