@@ -219,8 +219,12 @@ Switch stress in the whole circuit (open)
    at ss, still set by xmbot and the overshoot, and the clock generator's edges at ss went from
    80.6 ps to 95.3 ps against 100 ps. Halving the drivers instead made the overshoot worse
    (-69.1 mV at ss), since the same pre-driver then drives a lighter gate. What is left is a
-   bottom plate that rings about 50 mV below VSS at turn-off and phase outputs that overshoot
-   the rails by 35 to 55 mV. Neither is mended yet.
+   bottom plate that rings about 50 mV below VSS and phase outputs that overshoot the rails by
+   35 to 55 mV. With attempts 2 and 3 in place the function bench read -67.8 mV at tt (1.2 V,
+   27 C), -97.5 mV at ss (1.26 V, -40 C) and -46.0 mV at ff (1.26 V, 85 C), set in every run by
+   the series device xmxc of a switch between floating nodes, with x or xk below VSS. A 2 um
+   bottom-plate device took the switch bench at tt from -44.2 to -36.4 mV but cost 5 fC of tap
+   charge a cycle, and was not kept. Neither cause is mended yet.
 
 Simulator tolerance in the impulse figures
    The compensation search gave 0.9997 MHz at CF 1.000 and 0.9943 MHz at CF 1.006, and the gain
