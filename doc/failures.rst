@@ -224,7 +224,14 @@ Switch stress in the whole circuit (open)
    27 C), -97.5 mV at ss (1.26 V, -40 C) and -46.0 mV at ff (1.26 V, 85 C), set in every run by
    the series device xmxc of a switch between floating nodes, with x or xk below VSS. A 2 um
    bottom-plate device took the switch bench at tt from -44.2 to -36.4 mV but cost 5 fC of tap
-   charge a cycle, and was not kept. Neither cause is mended yet.
+   charge a cycle, and was not kept.
+
+   A probed copy of the ss run shows where the figure comes from. The worst point is at 95.7 ns,
+   in the wake-up while OUT, the tap of the switch between A and CR2, is still near VSS. At
+   turn-off the gate discharges through the top-plate device, which drags the top plate and with
+   it the bottom plate to -70 mV before the bottom-plate device catches it, and x and xk follow to
+   -97 mV. The same run has phi up to 44 mV and phib up to 52 mV above VDD. Neither cause is
+   mended yet.
 
 Simulator tolerance in the impulse figures
    The compensation search gave 0.9997 MHz at CF 1.000 and 0.9943 MHz at CF 1.006, and the gain
