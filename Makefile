@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy sequencer-share layout core-lvs extract extracted-case function-extracted clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy sequencer-share layout core-lvs extract clean
 
-all: netlists
+all: netlists extract
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -42,7 +42,7 @@ benches/stress.inc benches/stress_measure.inc: scrib/stress.py spice/scrib_bsw.s
 
 # main job: the impulse response and its table at typical
 TYPICAL = --corner tt --samples 0 --at vdd=1.2 --at temp=27 -j 1
-response: deps netlists
+response: deps netlists extract
 	$(SIGNOFF) sim $(CONFIG) impulse $(TYPICAL) --out build/signoff/response
 	$(PYTHON) -m scrib.plot build/signoff/response/spec/impulse/tt_temp_27.0_vdd_1.2 build/response_tt.png
 
@@ -60,7 +60,7 @@ logic-test: build/scrib_seq.v
 	  grep -q "^failures = 0$$" build/logic/tb_$$view.log || exit 1; \
 	done
 
-signoff: netlists
+signoff: netlists extract
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches at typical, while designing
@@ -110,24 +110,6 @@ core-lvs: layout
 extract: layout
 	$(PYTHON) -m layout.extract
 
-# the whole-circuit benches on the extracted core (tests/cases/scrib_extracted.toml), from copies
-# whose fixtures leave the core to signoff and which read the amplifier and switch copies themselves
-CASE_BENCHES = impulse function wake supply powerdown hd3 noise
-extracted-case: netlists extract
-	mkdir -p build/cases
-	for fixture in fixture fixture_event; do \
-	  { echo "* written by make extracted-case from benches/$$fixture.inc, without the core's schematic"; \
-	    grep -v '/spice/scrib_core.spice$$' benches/$$fixture.inc; } > build/cases/$$fixture.inc; \
-	done
-	for bench in $(CASE_BENCHES); do \
-	  blocks=$$(for cell in scrib_amp scrib_bsw; do grep -q " $$cell$$" benches/$$bench.sp && printf '\\n.include $$ROOT/spice/%s.spice' $$cell; done); \
-	  sed -e 's|$$ROOT/benches/fixture|$$ROOT/build/cases/fixture|' \
-	      -e "1a * written by make extracted-case from benches/$$bench.sp$$blocks" \
-	      benches/$$bench.sp > build/cases/$$bench.sp; \
-	done
-
-function-extracted: extracted-case
-	$(SIGNOFF) sim tests/cases/scrib_extracted.toml function $(TYPICAL) --out build/signoff/function_extracted
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 SCRIB output noise estimate from .noise of the amplifier and kT/C of the branches
+.include $ROOT/spice/scrib_amp.spice
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 rref vdd ibias 1meg

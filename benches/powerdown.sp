@@ -1,5 +1,7 @@
 SCRIB power-down current with the clock held low, held high and running
 .include $ROOT/benches/fixture.inc
+.include $ROOT/spice/scrib_amp.spice
+.include $ROOT/spice/scrib_bsw.spice
 * CLK low, then high, then running at 100 MHz from 2 us
 vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 2.005u 0 2.0051u {vdd} 2.01u {vdd} r=2u)
 ven en 0 0
