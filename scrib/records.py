@@ -293,7 +293,7 @@ BLOCK_LIMITS = {
 }
 
 
-def crossings(workers=4):
+def crossings(workers=4, rerun=True):
     """Each block's bench once at every crossing, outside CI, with the figures held to the block's
     requirements. A figure that a bench does not print is recorded as missing, which fails."""
     text = Path("benches/blocks/blocks.toml").read_text()
@@ -312,11 +312,20 @@ def crossings(workers=4):
         label = f"crossing_{bench}_{corner}"
         command = ["signoff", "sim", str(config_path), bench, "--corner", corner, "--samples", "0",
                    "-j", "1", "--out", f"build/signoff/{label}"]
-        result = subprocess.run(command, capture_output=True, text=True)
-        WORK.mkdir(parents=True, exist_ok=True)
-        (WORK / f"{label}.log").write_text(result.stdout + result.stderr)
-        found = {m.group(1): float(m.group(2)) for m in re.finditer(r"(\w+)=([-+0-9.eE]+)", result.stdout)}
-        return case, found, result.returncode
+        log_path = WORK / f"{label}.log"
+        if rerun or not log_path.exists():
+            result = subprocess.run(command, capture_output=True, text=True)
+            WORK.mkdir(parents=True, exist_ok=True)
+            log_path.write_text(result.stdout + result.stderr)
+            code = result.returncode
+        else:
+            code = 0 if "Not a sign-off" in log_path.read_text() else 1
+        # signoff's summary line shortens long lists, so the figures come from the run's own log
+        found = {}
+        for log in sorted(Path(f"build/signoff/{label}").glob("spec/*/*/*.log")):
+            found.update({m.group(1): float(m.group(2)) for m in
+                          re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), flags=re.M)})
+        return case, found, code
 
     cases = [(bench, corner[0]) for bench in BLOCK_LIMITS for corner in CROSSINGS]
     with ThreadPoolExecutor(workers) as pool:
