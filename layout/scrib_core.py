@@ -24,8 +24,10 @@ def instances(subckt):
 
 def bsw(subckt):
     devices = instances(subckt)
-    # the switch's two sides at the two edges of the channel
-    nets = ["a", "vss", "phib", "g", "tap", "cb", "xk", "mid", "x", "ct", "vdd", "phi", "b"]
+    # The switch's two sides sit at the two edges of the channel, with a supply track between
+    # each side and the phases. The phase edge on a track beside the far side put a signal-dependent
+    # charge on the floating node each cycle and took 6 % off the gain.
+    nets = ["a", "vss", "phib", "g", "tap", "cb", "xk", "mid", "x", "ct", "phi", "vdd", "b"]
     block = Block("scrib_bsw", nets)
     block.ptap("vss")
     for name in ["xmsw", "xmin", "xmbot", "xmxg", "xmxk", "xmxc", "xmdl"]:
@@ -138,7 +140,9 @@ def units(subckt):
         if instance.model == "cap_cmim":
             nets, sides = parts.setdefault(netlist.base_name(instance.name), (instance.nodes[:2], []))
             sides.append(um(instance.params["w"]))
-    unit_side = parts["xcr1"][1][0]
+    # the unit is the most common side, since CR1 and CR2 may be trimmed units of their own
+    every = [side for _, sides in parts.values() for side in sides]
+    unit_side = max(set(every), key=every.count)
     return unit_side, parts
 
 
