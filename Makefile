@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate hd3-long baseline-check tolerance-check crossings accuracy sequencer-share layout core-lvs extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long baseline-check tolerance-check crossings accuracy sequencer-share layout core-lvs extract clean
 
 all: netlists extract
 
@@ -76,6 +76,10 @@ tables:
 
 compensate: netlists
 	$(PYTHON) -m scrib.compensate
+
+# the same on the drawn core: the wiring that the drawing adds comes off the capacitors
+compensate-extracted: netlists extract
+	$(PYTHON) -m scrib.compensate extracted
 
 # longer records, run by hand and recorded under runs/
 hd3-long: netlists

@@ -6,10 +6,7 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vtone tone 0 sin(0.6 0.1 390.625k)
 vblock src tone sin(0 0.1 6meg)
 
-* XSPICE drops trtol to 1 in a circuit with event-driven devices, which doubles the run for no
-* accuracy the impulse record can find, so the analog default of 7 is restored.
 .control
-set xtrtol=7
 save v(xdut.phi1) v(out) v(in)
 .include $ROOT/benches/stress.inc
 set wr_singlescale

@@ -5,10 +5,7 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsrc src 0 sin(0.6 0.1 390.625k)
 
-* XSPICE drops trtol to 1 in a circuit with event-driven devices, which doubles the run for no
-* accuracy the impulse record can find, so the analog default of 7 is restored.
 .control
-set xtrtol=7
 save v(xdut.phi1) v(out)
 set wr_singlescale
 set wr_vecnames

@@ -13,8 +13,9 @@ ven en 0 pwl(0 0 200n 0 200.1n {vdd})
 .param t_return = 2800n
 vsrc src 0 pwl(0 {0.6 + held} {t_return} {0.6 + held} {t_return + 0.1n} 0.6)
 
-* XSPICE drops trtol to 1 in a circuit with event-driven devices, which doubles the run for no
-* accuracy the impulse record can find, so the analog default of 7 is restored.
+* XSPICE drops trtol to 1 in a circuit with event-driven devices. The settling time moves by one
+* clock period at trtol 7 and the run takes two thirds of the time, so 7 is restored here. The
+* transfer figures need trtol 1 (runs/impulse_accuracy.csv).
 .control
 set xtrtol=7
 save v(xdut.phi1) v(out) v(en) v(src)

@@ -237,7 +237,9 @@ def capacitors(subckt):
     wanted = []
     for members in top_groups.values():
         low = min(row for _, row in members)
-        wanted.append(("top", slots[members[0]]["nets"][0], [m for m in members if m[1] == low]))
+        # a trimmed unit sits off the grid, so its group's line leaves from a whole unit
+        whole = [m for m in members if m[1] == low and slots[m]["side"] >= unit_side] or [m for m in members if m[1] == low]
+        wanted.append(("top", slots[members[0]]["nets"][0], whole))
     for (net, _), members in bottom_groups.items():
         low = min(row for _, row in members)
         wanted.append(("bottom", net, [m for m in members if m[1] == low]))
@@ -301,7 +303,7 @@ def unit_cap(cell, nets, side, unit_side, x0, bottom):
     top = kit.boxes(cap, "topmetal1")[0]
     top = (mim_x + top[0], bottom + 0.6 + top[1], mim_x + top[2], bottom + 0.6 + top[3])
     plate = (mim_x - 0.6, bottom, mim_x + side + 0.6, bottom + side + 1.2)
-    return {"nets": nets, "x0": x0, "bottom": bottom, "top": tuple(round(v, 3) for v in top),
+    return {"nets": nets, "x0": x0, "bottom": bottom, "side": side, "top": tuple(round(v, 3) for v in top),
             "plate": tuple(round(v, 3) for v in plate)}
 
 

@@ -26,16 +26,21 @@ NODE_A = 100e-15
 CAPACITORS = {"xcr1": "cr1", "xcr2": "cr2", "xc1": "c1", "xc2": "c2", "xcb": "cb"}
 PARASITIC = {"cr1": "par_r1", "cr2": "par_r2", "c2": "par_a", "cb": "par_b"}
 GRID = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+EXTRACTED = Path("build/extracted/scrib_core.spice")
+EXTRACTED_RECORD = Path("runs/compensation_extracted.csv")
+EXTRACTED_GRID = [0.0, 0.75, 1.25]
 
 
-def core_without_capacitors():
-    lines = [line for line in CORE.read_text().splitlines() if line.split()[:1] and line.split()[0] not in CAPACITORS]
+def core_without_capacitors(text=None):
+    text = CORE.read_text() if text is None else text
+    lines = [line for line in text.splitlines()
+             if line.split()[:1] and netlist.base_name(line.split()[0]) not in CAPACITORS]
     text = "\n".join(lines) + "\n"
     text = re.sub(r"^\.subckt scrib_core (.*)$", r".subckt scrib_core_bare \1 r1 a r2 b", text, flags=re.MULTILINE)
     return text.replace(".ends scrib_core", ".ends scrib_core_bare")
 
 
-def parasitic_deck():
+def parasitic_deck(core_text=None):
     """AC run of four bare cores, each driven by a 1 A AC current into one node."""
     models = ngspice.MODELS
     cells = "".join(Path(f"spice/{name}.spice").read_text() for name in ("scrib_bsw", "scrib_amp", "scrib_bias"))
@@ -57,7 +62,7 @@ iac_{node} 0 {node}_{node} dc 0 ac 1
 .option reltol=1e-4 method=gear
 .temp 27
 {cells}
-{core_without_capacitors()}
+{core_without_capacitors(core_text)}
 vdd vdd 0 1.2
 iref vdd ibias 10u
 xbias ibias vdd vbn vdd 0 scrib_bias
@@ -87,18 +92,18 @@ def figures(text):
     return found
 
 
-def measured_parasitics():
-    values = run_ngspice(parasitic_deck(), WORK / "parasitics")
+def measured_parasitics(core_text=None, folder=WORK / "parasitics"):
+    values = run_ngspice(parasitic_deck(core_text), folder)
     missing = {"c_r1", "c_a", "c_r2", "c_b", "gain"} - set(values)
     if missing:
         raise RuntimeError(f"parasitic run lacks {sorted(missing)}")
     return values
 
 
-def write_core(caps, path):
-    """Core netlist with the capacitors of caps, each as unit instances of CR1's side."""
-    text = CORE.read_text()
-    unit_side = None
+def write_core(caps, path, text=None, unit_side=None):
+    """Core netlist with the capacitors of caps, each as unit instances of CR1's side, or of
+    unit_side where that is given."""
+    text = CORE.read_text() if text is None else text
     for instance, field in CAPACITORS.items():
         value = getattr(caps, field)
         if value <= 0 or netlist.cmim_side(value) < 1.5:
@@ -163,13 +168,14 @@ rusage totcputime
 """
 
 
-def impulse_trial(label, caps, amplitude=0.2):
-    """Impulse response of the core at tt with its capacitors set to caps."""
+def impulse_trial(label, caps, amplitude=0.2, **core):
+    """Impulse response of the core at tt with its capacitors set to caps; core may give the
+    text of another core netlist (the extracted one) and its unit side."""
     from scrib import measure, post
 
     folder = WORK / label
     folder.mkdir(parents=True, exist_ok=True)
-    write_core(caps, folder / "scrib_core.spice")
+    write_core(caps, folder / "scrib_core.spice", **core)
     run_ngspice(trial_deck(folder / "scrib_core.spice", amplitude), folder)
     columns = ["phi1", "out", "src", "in"]
     response, amplitude, _ = post.impulse_response(post.read_record(folder / "base.txt", columns),
@@ -227,5 +233,82 @@ def main():
     return 0
 
 
+def array_capacitors(text):
+    """The capacitors of a core netlist, summed over their unit cap_cmims."""
+    found = dict.fromkeys(CAPACITORS.values(), 0.0)
+    sides = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[3] == "cap_cmim" and netlist.base_name(words[0]) in CAPACITORS:
+            side = netlist.si(words[4].split("=")[1]) * 1e6
+            found[CAPACITORS[netlist.base_name(words[0])]] += netlist.cmim_capacitance(side, side)
+            sides.append(round(side, 3))
+    return found, max(set(sides), key=sides.count)
+
+
+def pair_capacitance(text, first, second):
+    """Wiring capacitance that the extraction puts between two nets of the core's top level."""
+    total, inside = 0.0, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "scrib_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) == 4 and words[0].lower().startswith("c") and {words[1], words[2]} == {first, second}:
+            total += netlist.si(words[3])
+    return total
+
+
+def extracted():
+    """Second step, on the drawn core: C = C_now - k * (P_extracted - P_schematic).
+
+    The node parasitics of the extracted core less the schematic's (its wire estimates
+    included) are the wiring that the drawing adds. The wiring between A and OUT is part of C1
+    and comes off C1; the rest of A's comes off C2. k is searched with impulse runs of the
+    extracted core at tt, whose capacitors are replaced in its netlist, and the k nearest
+    1 MHz is written into the core. Each trial goes into runs/compensation_extracted.csv.
+    """
+    schematic_text = CORE.read_text()
+    extracted_text = EXTRACTED.read_text()
+    now, unit_side = array_capacitors(schematic_text)
+    schematic = measured_parasitics(None, WORK / "parasitics_schematic")
+    drawn = measured_parasitics(extracted_text, WORK / "parasitics_extracted")
+    a_out = pair_capacitance(extracted_text, "a", "out")
+    added = {"cr1": drawn["c_r1"] - schematic["c_r1"], "cr2": drawn["c_r2"] - schematic["c_r2"],
+             "c1": a_out, "c2": drawn["c_a"] - schematic["c_a"] - a_out, "cb": drawn["c_b"] - schematic["c_b"]}
+    print("wiring added by the drawing (fF): " + ", ".join(f"{key} {value * 1e15:.2f}" for key, value in added.items()))
+    present = design.Capacitors(**now)
+
+    def trial(k):
+        caps = replace(present, **{field: now[field] - k * added[field] for field in added})
+        found = impulse_trial(f"extracted_k_{k:.3f}", caps, text=extracted_text, unit_side=unit_side)
+        return k, caps, found
+
+    workers = int(os.environ.get("COMPENSATE_WORKERS", "3"))
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(trial, EXTRACTED_GRID))
+    ordered = sorted(results, key=lambda item: item[0])
+    for (k_low, _, low), (k_high, _, high) in zip(ordered, ordered[1:]):
+        if (low["f3db_mhz"] - 1) * (high["f3db_mhz"] - 1) <= 0:
+            results.append(trial(round(k_low + (1 - low["f3db_mhz"]) * (k_high - k_low) / (high["f3db_mhz"] - low["f3db_mhz"]), 3)))
+            break
+    best = min(results, key=lambda item: abs(item[2]["f3db_mhz"] - 1))
+
+    with EXTRACTED_RECORD.open("w", newline="") as handle:
+        handle.write("# generated by scrib/compensate.py (make compensate-extracted): k trials, impulse runs of the extracted core "
+                     "with its clock generator and bias at tt, capacitors replaced in the extracted netlist\n")
+        handle.write("# wiring added by the drawing (fF): " + ", ".join(f"{key} {value * 1e15:.2f}" for key, value in added.items()) + "\n")
+        writer = csv.writer(handle)
+        writer.writerow(["k", "cr1_ff", "cr2_ff", "c2_ff", "cb_ff", "c1_ff", "gain_10k_db", "f3db_mhz", "atten_6m_db", "chosen"])
+        for k, caps, found in sorted(results, key=lambda item: item[0]):
+            writer.writerow([f"{k:.3f}"] + [f"{getattr(caps, name) * 1e15:.2f}" for name in ("cr1", "cr2", "c2", "cb", "c1")]
+                            + [f"{found.get(name, math.nan):.4f}" for name in ("gain_10k_db", "f3db_mhz", "atten_6m_db")]
+                            + ["yes" if k == best[0] else ""])
+    write_core(best[1], CORE, unit_side=unit_side)
+    print(f"chosen k {best[0]:.3f}: f3db {best[2]['f3db_mhz']:.4f} MHz, gain {best[2]['gain_10k_db']:.3f} dB")
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(extracted() if sys.argv[1:] == ["extracted"] else main())

@@ -8,8 +8,8 @@ xs3 a r2 out phi1 phi1b vdd vss scrib_bsw
 xs4 r2 b out phi2 phi2b vdd vss scrib_bsw
 
 * capacitor array, bottom plates on the quiet side; sides set by make compensate
-xcr1_1 r1 vss cap_cmim w=7.925u l=7.925u
-xcr2_1 r2 vss cap_cmim w=7.925u l=7.925u
+xcr1_1 r1 vss cap_cmim w=6.575u l=6.575u
+xcr2_1 r2 vss cap_cmim w=6.295u l=6.295u
 xc1_1 a out cap_cmim w=7.925u l=7.925u
 xc1_2 a out cap_cmim w=7.925u l=7.925u
 xc1_3 a out cap_cmim w=7.925u l=7.925u
@@ -32,9 +32,8 @@ xc1_19 a out cap_cmim w=7.925u l=7.925u
 xc1_20 a out cap_cmim w=7.925u l=7.925u
 xc1_21 a out cap_cmim w=7.925u l=7.925u
 xc1_22 a out cap_cmim w=7.925u l=7.925u
-xc1_23 a out cap_cmim w=7.925u l=7.925u
-xc1_24 a out cap_cmim w=4.215u l=4.215u
-xc2_1 a vss cap_cmim w=7.790u l=7.790u
+xc1_23 a out cap_cmim w=7.820u l=7.820u
+xc2_1 a vss cap_cmim w=3.955u l=3.955u
 xcb_1 b vss cap_cmim w=7.925u l=7.925u
 xcb_2 b vss cap_cmim w=7.925u l=7.925u
 xcb_3 b vss cap_cmim w=7.925u l=7.925u
@@ -43,7 +42,7 @@ xcb_5 b vss cap_cmim w=7.925u l=7.925u
 xcb_6 b vss cap_cmim w=7.925u l=7.925u
 xcb_7 b vss cap_cmim w=7.925u l=7.925u
 xcb_8 b vss cap_cmim w=7.925u l=7.925u
-xcb_9 b vss cap_cmim w=8.145u l=8.145u
+xcb_9 b vss cap_cmim w=3.475u l=3.475u
 
 * voltage combiner, B to OUT
 xamp b out en vbn vdd vss scrib_amp
