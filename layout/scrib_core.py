@@ -24,8 +24,10 @@ def instances(subckt):
 
 def bsw(subckt):
     devices = instances(subckt)
-    # the switch's two sides at the two edges of the channel
-    nets = ["a", "vss", "phib", "g", "tap", "cb", "xk", "mid", "x", "ct", "vdd", "phi", "b"]
+    # The switch's two sides sit at the two edges of the channel, with a supply track between
+    # each side and the phases. The phase edge on a track beside the far side put a signal-dependent
+    # charge on the floating node each cycle and took 6 % off the gain.
+    nets = ["a", "vss", "phib", "g", "tap", "cb", "xk", "mid", "x", "ct", "phi", "vdd", "b"]
     block = Block("scrib_bsw", nets)
     block.ptap("vss")
     for name in ["xmsw", "xmin", "xmbot", "xmxg", "xmxk", "xmxc", "xmdl"]:
@@ -138,7 +140,9 @@ def units(subckt):
         if instance.model == "cap_cmim":
             nets, sides = parts.setdefault(netlist.base_name(instance.name), (instance.nodes[:2], []))
             sides.append(um(instance.params["w"]))
-    unit_side = parts["xcr1"][1][0]
+    # the unit is the most common side, since CR1 and CR2 may be trimmed units of their own
+    every = [side for _, sides in parts.values() for side in sides]
+    unit_side = max(set(every), key=every.count)
     return unit_side, parts
 
 
@@ -233,7 +237,9 @@ def capacitors(subckt):
     wanted = []
     for members in top_groups.values():
         low = min(row for _, row in members)
-        wanted.append(("top", slots[members[0]]["nets"][0], [m for m in members if m[1] == low]))
+        # a trimmed unit sits off the grid, so its group's line leaves from a whole unit
+        whole = [m for m in members if m[1] == low and slots[m]["side"] >= unit_side] or [m for m in members if m[1] == low]
+        wanted.append(("top", slots[members[0]]["nets"][0], whole))
     for (net, _), members in bottom_groups.items():
         low = min(row for _, row in members)
         wanted.append(("bottom", net, [m for m in members if m[1] == low]))
@@ -297,7 +303,7 @@ def unit_cap(cell, nets, side, unit_side, x0, bottom):
     top = kit.boxes(cap, "topmetal1")[0]
     top = (mim_x + top[0], bottom + 0.6 + top[1], mim_x + top[2], bottom + 0.6 + top[3])
     plate = (mim_x - 0.6, bottom, mim_x + side + 0.6, bottom + side + 1.2)
-    return {"nets": nets, "x0": x0, "bottom": bottom, "top": tuple(round(v, 3) for v in top),
+    return {"nets": nets, "x0": x0, "bottom": bottom, "side": side, "top": tuple(round(v, 3) for v in top),
             "plate": tuple(round(v, 3) for v in plate)}
 
 
