@@ -92,3 +92,84 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
        the midpoint; the well's junctions are in the switch netlist.
      - scrib_bsw bench: -626 mV at tt with the body at VSS; with the isolated well that device no
        longer sets the margin.
+   * - R11
+     - The 218-transistor sequencer took about two thirds of every whole-circuit run: 56 s of
+       CPU for 400 ns at tt against 19 s with fixed sources in its place.
+     - blocks CI
+     - In the impulse, function, wake and hd3 benches the sequencer is an event-driven model of
+       its own mapped netlist (Icarus through d_cosim), with bridges at the kit cells' edges into
+       the transistor cells that drive its pins. The supply and powerdown benches keep the
+       transistors.
+     - runs/sequencer_share.csv (make sequencer-share): 400 ns at tt took 96.2 s of CPU with the transistor sequencer, 45.0 s with the event model and 19.7 s with fixed sources. Each bench's CPU time against
+       the first landing's in the README.
+   * - R12
+     - At reltol 1e-4 the impulse figures spread by 0.3 dB and 3 % between settings, and the
+       ring read up to 0.8 % where references read 0.03 to 0.05 %, because the bench's two runs
+       parted their time grids.
+     - figures wrong
+     - One run whose impulse comes 2.5 us after EN, once the wake-up tail has died out, with its
+       baseline from the 0.3 us before the impulse in the same run.
+     - runs/impulse_accuracy.csv (make accuracy): at reltol 1e-4 with trtol 1 the gain, f3db and attenuation are within 0.018 dB, 0.092 % and 0.009 dB of the reltol 1e-5 references at tt, ss -40 C 1.26 V and ff 85 C 1.14 V, and the ring reads 0.04 to 0.06 %; trtol 7 misses by up to 4.5 % in f3db, so the impulse, function and hd3 benches keep trtol 1
+   * - R13
+     - With EN low and CLK running the filter drew 8.1 uA at tt, from the synchroniser's flops
+       and the clock generator's input buffer.
+     - costs margin
+     - The sequencer's flops get no clock while EN is low, and clk_en gates the clock
+       generator's first stage.
+     - powerdown bench, ipd_clock_running_ua: FILL_IPD
+   * - R14
+     - signoff refuses to extract a cell that holds the kit's isolbox.
+     - blocks the drawn core
+     - layout/extract.py takes the wiring capacitance from Magic with the kit's tech files and
+       adds the isolbox instances as the kit's KLayout deck reads them.
+     - signoff/scrib_core.toml, its pex and LVS items: the core's run passes DRC and the extraction; its LVS stands as a tool: row, and make core-lvs matches 78 devices in the kit's KLayout deck
+   * - R15
+     - The ripple counter and set-reset latches of the first sequencer escape timing analysis,
+       and an event model of them can race where the transistors do not.
+     - costs work
+     - A plain synchronous sequencer: a two-flop synchroniser and a 5-bit preset counter, every
+       flop on CLK and cleared by EN low, with its clock stopped while EN is low.
+     - make logic-test: EN moved to 40 points of the clock period and to 10 and 50 ps either side
+       of each edge, EN pulses of 0.2, 9.9 and 19.9 ns, on the RTL and the mapped netlist;
+       tests/test_logic.py plants a release flop that EN low does not clear. The flow's slack row
+       comes with the flow.
+   * - R16
+     - The voltage combiner's own loop (gain about 16) was never shown stable.
+     - figure missing
+     - A stability bench on the core alone, preset on and phases held off, reads the peaking of
+       OUT against B.
+     - core_stability in signoff/scrib_core.toml: FILL_STAB
+   * - R17
+     - CI's setting read f3db 0.52 to 0.64 % away from the reltol 1e-5 references at tt, and
+       reltol 1e-5 doubles the run.
+     - blocks CI
+     - The single-run impulse of R12, with its accuracy recorded at ss, tt and ff.
+     - runs/impulse_accuracy.csv, as R12.
+   * - R18
+     - The per-run budgets add up to more than the CI target.
+     - blocks CI
+     - Recounted at about 390 CPU minutes, and the layout fault is aimed at LVS.
+     - Each bench's CPU time and CI's wall clock in the README: FILL_CI
+   * - R19
+     - With the event model in the long benches, a transistor sequencer that never releases the
+       preset would pass every row.
+     - hides a failure
+     - The supply bench measures the preset's release on the transistor sequencer, prints it and
+       averages the current from 0.5 us after it, so a missing release voids the run. The
+       seq_event block bench shows the event model's outputs known from power-up.
+     - supply bench at tt (release 0.3305 us, 0.2935 mA); with the bias_en flop's pins swapped in
+       a copy of the netlist the run reports that the preset was never released and the row is
+       not measured. seq_event at tt, ss and ff.
+   * - R20
+     - phib fell about 25 ps after phi rose, so the bottom plate floated and followed the top
+       plate below VSS, which put VDD plus 0.25 V across xmxk.
+     - blocking
+     - Each phib low pulse encloses its phase's high pulse at both edges, with the lead and lag
+       printed; the switch bench runs from the clock generator with the amplifier on the tap.
+     - three attempts in the failures list; the function bench reads -67.8 mV at tt on the schematic and -164.5 mV at tt on the extracted core, and switch_stress stays on the pending list
+   * - R21
+     - A flat extraction of the core would lose the nets that the benches probe by path.
+     - voids runs
+     - The extraction keeps the schematic's hierarchy and net names, with A, B, R1 and R2
+       labelled in the GDS.
+     - every whole-circuit bench of the CI run probes xdut.xcore.a, b and the switches' nets on the extracted core

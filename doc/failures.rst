@@ -243,9 +243,13 @@ Switch stress in the whole circuit (open)
 Simulator tolerance in the impulse figures
    The compensation search gave 0.9997 MHz at CF 1.000 and 0.9943 MHz at CF 1.006, and the gain
    at 10 kHz moved by up to 0.17 dB between trials whose DC gain cannot differ. The floating nodes
-   integrate every Newton error of reltol 1e-4. The baseline-check record shows 1 % of f3db
-   between reltol 1e-4 and 1e-5. CI keeps 1e-4 for its run time, and the figures are read with
-   that error in mind.
+   integrate every Newton error of reltol 1e-4, and the two runs of the first impulse bench parted
+   their time grids after the impulse. The bench is now one run whose impulse comes 2.5 us after
+   EN, with its baseline from the same run before the impulse. runs/impulse_accuracy.csv (make
+   accuracy, schematic core) holds its figures at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V for
+   each reltol and trtol against a reference at reltol 1e-5: at CI's reltol 1e-4 with trtol 1 the
+   errors are at most 0.018 dB in gain, 0.092 % in f3db and 0.009 dB in attenuation, against
+   0.05 dB and 0.5 %, and the ring reads 0.04 to 0.06 % where the references read 0.03 to 0.04 %.
 
 Wake companion run void with the event model
    The first wake run at tt with the event model gave no figure. After reset, the companion run's
@@ -258,15 +262,25 @@ Wake companion run void with the event model
    asked for 1.5 us after the return and refused the run, because the last phase-1 end falls a
    fraction of a period short of the record's end. It asks for 1.4 us now.
 
-Event model runs at twice the cost of fixed sources (open)
+Event model runs at twice the cost of fixed sources
    In the 400 ns wake-up of the whole circuit at tt (runs/sequencer_share.csv), the event model
    took 45 s of CPU against 20 s with fixed sources in place of the sequencer and 96 s with its
    transistors. ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device,
    which tightens the step control of every analog node. With the control variable xtrtol set
-   to 7 the same run took 22 s and read the same release time and current, and the wake bench
-   at tt took 5.0 CPU minutes instead of 7.9 and read 1.185 us instead of 1.175 us (one clock
-   period). The event benches still run at trtol 1, because their accuracy at trtol 7 has not
-   been checked against the references.
+   to 7 the same run took 22 s and read the same release time and current. The accuracy record
+   then showed that trtol 7 misses the impulse figures at reltol 1e-4: f3db 1.8 % high and gain
+   0.24 dB low at tt, 4.5 % and 0.46 dB at ss -40 C 1.26 V, f3db 1.2 % low at ff 85 C 1.14 V. So
+   the impulse, function and hd3 benches keep trtol 1 and pay the cost, and only the wake bench
+   sets xtrtol 7: its settle time moves by one clock period at tt (1.185 against 1.175 us, 5.0
+   against 7.9 CPU minutes), a tenth of the row's margin.
+
+Time reversal in the Icarus shim at reltol 1e-5
+   The references of the accuracy record, at reltol 1e-5, printed two or three "time reversal"
+   messages of the d_cosim shim each, where ngspice steps back after a rejected timepoint past an
+   event that Icarus has already run. signoff takes no figures from such a run, so the record
+   measures each run's own waveform with the bench's post-processing and counts the messages. No
+   message came in about 22 runs at reltol 3e-5 and above, and CI runs at 1e-4. Should one come in
+   CI, that run fails rather than reads.
 
 Supply and wake benches over their CPU budgets (open)
    At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
@@ -324,18 +338,44 @@ No operating point in the stability bench at -40 C
    simulator options, whose 1 Tohm shunt (rshunt=1e12) gives those nodes a DC path, and the row
    then ran at all 12 points.
 
--3 dB frequency too high on the extracted core (open)
-   The impulse bench on the extracted core (tests/cases/scrib_extracted.toml, tt, 1.2 V, 27 C) gave
-   1.102 MHz against at most 1.08 MHz, where the schematic gives 0.996 MHz at the same point. The
-   gain at 10 kHz moved from 0.13 to -0.39 dB and the attenuation at 6 MHz from 30.99 to 29.35 dB.
-   The extraction puts 29 fF of wiring on R1 and 34 fF on R2 at the core level (16 fF of each to
-   VSS, most of the rest to OUT, PHI1 and IN), where the schematic has 2 fF estimates, and the
-   compensation search took its node parasitics from the schematic. CR1 and CR2 are one 95 fF unit
-   each, so that wiring is about a third of each branch capacitor. With those capacitors of R1 and
-   R2 taken out of a copy of the extraction, the same run gives 0.898 MHz, which confirms that f3db
-   follows the branch nodes' wiring. With CR1 and CR2 alone cut to 80 fF in copies of both netlists,
-   the extracted core gives 0.980 MHz, and with 70 fF 0.901 MHz, so about 84 fF brings it back to
-   1 MHz. The gain at 10 kHz reads -0.45 and -0.52 dB in those two runs, against at least -0.5 dB,
-   so the gain needs its own margin on the extraction too. The fix is to run the compensation search
-   again with the node parasitics of the extracted core, then redraw and extract the array with the
-   new capacitors. It has not been done yet.
+-3 dB frequency too high on the extracted core
+   The impulse bench on the extracted core (tt, 1.2 V, 27 C) gave 1.102 MHz against at most
+   1.08 MHz, where the schematic gives 0.996 MHz at the same point. The gain at 10 kHz moved from
+   0.13 to -0.39 dB and the attenuation at 6 MHz from 30.99 to 29.35 dB. The extraction puts
+   29 fF of wiring on R1 and 34 fF on R2 at the core level (16 fF of each to VSS, most of the rest
+   to OUT, PHI1 and IN), where the schematic has 2 fF estimates, and the compensation search took
+   its node parasitics from the schematic. CR1 and CR2 are one 95 fF unit each, so that wiring is
+   about a third of each branch capacitor. With those capacitors of R1 and R2 taken out of a copy
+   of the extraction, the same run gives 0.898 MHz, which confirms that f3db follows the branch
+   nodes' wiring. The fix has two parts. The gain, below, came from the phase tracks. Then
+   `make compensate-extracted` measures the node parasitics of the extracted and the schematic
+   core in the same AC run, takes k times their difference off the capacitors (the wiring
+   between A and OUT off C1, the rest of A's off C2), and searches k with impulse runs of the
+   extracted core at tt (runs/compensation_extracted.csv). It chose k = 1.035: CR1 65.9 fF, CR2
+   60.4 fF, C2 24.1 fF, CB 782.5 fF and C1 2193.5 fF, from 95.5, 95.5, 92.3, 864.6 and 2223.3 fF.
+   After the redraw the impulse bench on the new extraction read 0.9956 MHz, 0.156 dB and
+   33.71 dB at tt, 1.2 V, 27 C.
+
+Gain lost to the phase tracks on the extracted core
+   With the wiring capacitance of the first drawing the gain at 10 kHz read -0.39 dB at tt where
+   the schematic reads 0.13 dB. In each switch the phase track ran beside the switch's far side,
+   4.5 fF to R1, R2, A and B each. The phase edge lands on the floating node while the switch
+   turns off, at an instant that moves with the signal, so the charge it leaves follows the
+   signal and took about 6 % off the DC gain. A VDD track now runs between each switch's far side
+   and its phase track, and the same run read 0.11 dB (f3db 1.155 MHz before the capacitors were
+   compensated again).
+
+Trimmed unit joined B to VSS
+   The first drawing with the compensated capacitors failed make core-lvs (B joined to VSS and IN)
+   and the kit's DRC (TopMetal1 width), because CB's ninth unit, now trimmed to a 3.475 um side,
+   was chosen to take its group's line down to the array's floor, and a trimmed unit sits off the
+   unit grid, so that line met another. A group's line now leaves from a whole unit, and the core
+   then matched with 78 devices and passed the kit's DRC.
+
+Switch stress on the extracted core (open)
+   The function bench on the extracted core at tt, 1.2 V, 27 C read a stress margin of -164.5 mV,
+   set by the gate-drain pair of the charge device (xmchg) of the switch between A and CR2, where
+   the schematic reads -67.8 mV at the same point. That is the pair of attempt 1 above, where the
+   top plate is lifted over VDD at turn-on. The extracted run has not been probed, so which of the
+   switch's wiring capacitances adds to the lift is not known. It stays with switch_stress on the
+   pending list.
