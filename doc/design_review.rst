@@ -116,7 +116,7 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - costs margin
      - The sequencer's flops get no clock while EN is low, and clk_en gates the clock
        generator's first stage.
-     - powerdown bench, ipd_clock_running_ua: FILL_IPD
+     - powerdown bench, ipd_clock_running_ua: 1.70 and 1.89 uA at ff, 85 C, 1.14 and 1.26 V in the CI run on the extracted core, 1.46 to 1.63 uA of it in the sequencer
    * - R14
      - signoff refuses to extract a cell that holds the kit's isolbox.
      - blocks the drawn core
@@ -138,7 +138,7 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - figure missing
      - A stability bench on the core alone, preset on and phases held off, reads the peaking of
        OUT against B.
-     - core_stability in signoff/scrib_core.toml: FILL_STAB
+     - core_stability in signoff/scrib_core.toml: peaking 0 to 0.28 dB and 1 dB bandwidth 89 to 149 MHz at tt, ss and ff, 1.14 and 1.26 V, -40 and 85 C, in the CI run
    * - R17
      - CI's setting read f3db 0.52 to 0.64 % away from the reltol 1e-5 references at tt, and
        reltol 1e-5 doubles the run.
@@ -148,8 +148,10 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
    * - R18
      - The per-run budgets add up to more than the CI target.
      - blocks CI
-     - Recounted at about 390 CPU minutes, and the layout fault is aimed at LVS.
-     - Each bench's CPU time and CI's wall clock in the README: FILL_CI
+     - Recounted at about 390 CPU minutes at the budgets, and the layout fault is aimed at LVS.
+     - Each bench's CPU time and CI's wall clock in the README: the CI run's benches took 463 CPU
+       minutes of ngspice analysis and the run 64.5 minutes on 8 cores against 60, and every
+       bench but noise and stability is over its CPU budget; run_time stands on the pending list
    * - R19
      - With the event model in the long benches, a transistor sequencer that never releases the
        preset would pass every row.

@@ -32,67 +32,78 @@ simulation. Every device is an sg13_lv MOS or a cap_cmim.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire
-loads), and those of the extracted core are under "Core layout". "CI run" is the `signoff run` of
-`.ci/run` on a clean clone of commit 18a7753, whose runs are kept in
-`build/signoff/scrib/spec/BENCH/POINT/`. The simulator integrates with trapezoidal steps at reltol
-1e-4 (see `runs/tolerance_check.csv`). The specification's limits are in
-`signoff/scrib.limits.toml`, and rows still open are in `signoff/pending`.
+Every whole-circuit figure below is from the CI run, `.ci/run` on a clean clone of commit 5bb9b7b
+(8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`. Its view is
+the extracted core: the core's amplifier, switches, capacitor array and preset switches as drawn,
+with Magic's wiring capacitance (`make extract`), and the bias, clock generator and sequencer from
+their schematics. signoff prints "met on the schematic" for these rows because those three cells
+have no layout. The simulator runs at reltol 1e-4 with trapezoidal steps, and the impulse,
+function and hd3 benches at trtol 1 (`runs/impulse_accuracy.csv`). The specification's limits
+are in `signoff/scrib.limits.toml`, and rows still open are in `signoff/pending`.
 
-| Figure | Limit | tt | ss and ff | Run |
+| Figure | Limit | tt | ss and ff | Run and view |
 |---|---|---|---|---|
-| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.02 to 0.29 | 0.05 to 0.40 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
-| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.984 to 1.014 | 0.976 to 1.011 | same |
-| Attenuation at 6 MHz (dB) | at least 28 | 30.93 to 31.01 | 30.85 to 31.25 | same |
-| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.01 to 0.58 | 0.02 to 0.80 | same (simulator residue, see below) |
-| V(A) - V(IN), V(B) - V(IN) (mV) | (printed, design review R1) | -14.8 to -26.9 | -12.7 to -29.1 | same |
-| Gain, -3 dB, attenuation under mismatch | as above | 0.00 to 0.25 dB, 0.969 to 1.005 MHz, 30.74 to 31.07 dB | | CI run, impulse bench, 10 samples at tt |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.97 (1.2 V, 27 C); 30.92 to 31.09 | 30.90 to 31.12 | CI run, function bench |
-| Switch stress margin (mV) | at least 0 | -225 (1.2 V, 27 C); -202 to -248 | -168 to -278 | CI run, function bench (open) |
-| Gate-bulk maximum of boosted NMOS (V) | printed | 1.71 to 1.81 | 1.68 to 1.84 | CI run, function bench |
-| Wake-up to 1 % (us) | at most 2 | 1.11 to 1.21; 1.16 to 1.19 under mismatch (6 samples) | 0.79 to 1.24 | CI run, wake bench |
-| Supply current (mA) | at most 0.5 | 0.296 | | CI run, supply bench, 1.2 V, 27 C |
-| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.31 to 0.34 (ff, 85 C, 1.14 and 1.26 V) | CI run, powerdown bench |
-| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 54.5 (55.2 with Gear steps) | | CI run, hd3 bench, one period; `runs/tolerance_check.csv` |
-| Output noise, estimate (uVrms) | none (stretch) | 84 (amplifier 64, kT/C 55) | | CI run, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis) |
+| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.12 to 0.29 | -0.18 to 0.38 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
+| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.987 to 1.016 | 0.977 to 1.031 | same |
+| Attenuation at 6 MHz (dB) | at least 28 | 33.65 to 33.84 | 33.20 to 34.39 | same |
+| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.027 to 0.137 | 0.046 to 0.161 | same |
+| V(A) - V(IN), V(B) - V(IN) (mV) | printed | 7.0 to 14.3 | 6.7 to 14.3 | same |
+| Gain, -3 dB, attenuation under mismatch | as above | 0.08 to 0.15 dB, 0.995 to 1.002 MHz, 33.63 to 33.70 dB | | CI run, impulse bench, 10 samples at tt; extracted core |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 33.75 (1.2 V, 27 C); 33.64 to 34.01 | 33.29 to 34.55 | CI run, function bench; extracted core |
+| Output DC offset, OUT - IN (mV) | printed | 10.6 (1.2 V, 27 C); 8.5 to 14.1 | 5.2 to 17.3 | same |
+| Switch stress margin (mV) | at least 0 | -164.5 (1.2 V, 27 C); -176.4 to -148.0 | -172.1 to -144.7 | same (missed, on the pending list) |
+| Gate-bulk maximum of boosted NMOS (V) | printed | 1.49 to 1.58 | 1.45 to 1.62 | same |
+| Wake-up to 1 % (us) | at most 2 | 0.735 to 0.805; 0.775 to 0.785 under mismatch (6 samples) | 0.706 to 0.815 | CI run, wake bench; extracted core |
+| Supply current (mA) | at most 0.5 | 0.353 (preset released at 0.3305 us) | | CI run, supply bench, 1.2 V, 27 C; extracted core, transistor sequencer |
+| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.457 to 0.502 (ff, 85 C, 1.14 and 1.26 V) | CI run, powerdown bench; extracted core |
+| Power-down current with CLK running (uA) | printed (under 2 at ff, 85 C) | | 1.70 to 1.89 (ff, 85 C), 1.46 to 1.63 of it in the sequencer | same |
+| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 53.6 | | CI run, hd3 bench, one period; extracted core (missed, on the pending list) |
+| Output noise, estimate (uVrms) | none (stretch) | 87.6 (amplifier 63.5, kT/C 60.3) | | CI run, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
 
-Each impulse figure is the difference of the impulse run and its companion run, and the two runs'
-time grids part after the impulse. The true ring of this biquad is below 1 uV 2 us after the
-impulse, and the references at reltol 1e-5 read 0.03 and 0.05 %, so the ring figures above are
-mostly simulator residue. At tt the settings tried at reltol 1e-4 spread by 0.3 dB in gain and
-3 % in f3db (`runs/tolerance_check.csv`), and the figures above carry that uncertainty. It stands
-on the pending list.
+The output level is set by the charge that each switch leaves on the floating nodes when it turns
+off: the channel charge of the NMOS switch and the charge that the phase edges couple through the
+device and wiring capacitances, each a step of Q/C on a node of capacitance C, plus the
+amplifier's offset from B to OUT. In the first landing's CI run on the schematic, A and B sat 13
+to 29 mV below IN and OUT 26 to 34 mV below it. On the extracted core they sit 5 to 17 mV above
+it: the drawing changes those couplings, and a VDD track now runs between each switch's far side
+and its phase track (see `doc/failures.rst`). Which coupling turned the sign has not been
+probed. The function bench prints OUT - IN as `dc_offset_mv` at every point.
+
+The impulse figures at reltol 1e-4 and trtol 1 agree with references at reltol 1e-5 within
+0.018 dB, 0.092 % and 0.009 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V
+(`runs/impulse_accuracy.csv`, `make accuracy`, schematic core at commit d46486b). The bench is one
+run whose impulse comes 2.5 us after EN, with its baseline from the same run.
 
 The magnitude response of one impulse run (tt, 1.2 V, 27 C, trapezoidal steps, the `trap_1e-14`
-run of `make tolerance-check`) is in `doc/response_tt.png`. It falls below -55 dB near 40 MHz,
-where its small ripple is the simulator's, not the filter's.
+run of `make tolerance-check`, schematic core of the first landing) is in `doc/response_tt.png`.
+`make response` redraws it from the extracted core as `build/response_tt.png`.
 
 ### Simulation time
 
-One ngspice thread a run. The times are the wall clock of each run in the CI run, which had eight
-runs going at once on eight cores, so they are close to each run's CPU time. Every whole-circuit
-bench is far over the budget of the architecture, because each clock cycle costs about 140
-timepoints of about 350 PSP devices, 218 of them in the sequencer (see `doc/failures.rst`).
+One ngspice thread a run. "This CI run" is ngspice's analysis time of each run in the CI run
+above, which had eight runs going at once on eight cores, so it is close to each run's CPU time.
+"First landing" is the same bench of commit 1a6d52e on the schematic, measured on this machine
+with other runs going, as ngspice's analysis time at tt.
 
-| Bench | Budget at tt (CPU min) | One run (min) | Run |
+| Bench | Budget at tt on the extracted core (CPU min) | First landing (min) | This CI run (min) |
 |---|---|---|---|
-| impulse (both of its runs) | 2.5 | 23.7 to 26.8 at tt, 17.5 to 26.8 over all 22 | CI run |
-| function | 2 | 9.0 at 1.2 V, 27 C | CI run, tt |
-| wake (both of its runs) | 2 | 8.6 to 9.1 at tt | CI run, tt at the four points |
-| hd3 (one period) | 3 | 14.0 | CI run, tt |
-| supply | 1 | 3.0 | CI run, tt |
-| powerdown | 1 | 0.1 | CI run, ff |
-| noise | 1 | 0.01 | CI run, tt |
+| impulse (both runs then, one run now) | 9 | 10.2 | 10.6 to 11.9 at tt, 10.6 to 12.2 over all 22 |
+| function | 3.5 | 11.2 | 7.7 to 9.0 at tt, 7.4 to 9.0 over all 13 |
+| wake (both runs then, one run now) | 3.5 | 3.6 | 4.5 to 5.0 at tt, 4.0 to 5.0 over all 18 |
+| hd3 (one period) | 5 | 11.2 | 8.5 |
+| supply | 4 | 4.2 | 8.6 |
+| powerdown (three clock states) | 1 | 0.1 | 1.3 to 1.4 at ff |
+| noise | 1 | 0.0003 | 0.0004 |
+| stability (core alone) | 1 | not built | under 0.1 for all 12 |
 | model | 4 | not built | |
 
-The whole CI run (`.ci/run` on a clean clone of commit 18a7753, 8 cores, empty HOME) took 5829 s
-(97 minutes) of wall clock, with 748 minutes of bench runs, against the 30 minutes the
-architecture aims at and CI's limit of 120. It ended in `SIGNOFF OPEN` with the planted fault
-caught. The run of the first landing took 143 minutes (1051 CPU minutes). On a 2-core machine
-the present benches would take about six hours, so CI fits only on 8 cores.
-The commits after 18a7753 change documents, `signoff/pending`, `runs/tolerance_check.csv`
-and its generator's list of hd3 cases. `make hd3-long` has not been run yet, so
-`runs/hd3_long.txt` does not exist.
+The whole CI run took 3872 s (64.5 minutes) of wall clock against the 60 minutes that this
+step aims at and CI's limit of 120; the CI run of commit 18a7753 took 97 minutes and the first
+landing's 143. It ended in `SIGNOFF OPEN` on both configurations, with the planted faults caught.
+Every bench but noise and stability is over its budget. The impulse bench runs at trtol 1, because trtol 7
+misses the accuracy rule (`runs/impulse_accuracy.csv`); the supply bench keeps the sequencer's
+transistors, which cost four fifths of its run; and the extracted core carries 907 fF of wiring
+capacitance. The misses stand on the pending list as `run_time`.
 
 ## Set-up and use
 
@@ -111,47 +122,37 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 Other targets: `make blocks` runs the block benches at typical, `make tables` rebuilds the gm/ID
 and gate delay tables, `make compensate` repeats the CF search and rewrites the core's capacitors,
-`make layout`, `make extract` and `make core-lvs` draw, extract and check the core,
-`make function-extracted` runs the function bench on its extraction, `make baseline-check` records the impulse at two delays and two tolerances, `make tolerance-check`
-records the impulse, function and hd3 benches at tt under several simulator settings, and
-`make hd3-long` records HD3 over eight periods.
+`make compensate-extracted` repeats it on the extracted core, `make layout`, `make extract` and
+`make core-lvs` draw, extract and check the core, `make accuracy` records the impulse figures
+against references at reltol 1e-5, `make crossings` runs each block's bench at the crossings of
+the specification's ranges, `make sequencer-share` records the sequencer's share of a run,
+`make baseline-check` records the impulse at two delays and two tolerances,
+`make tolerance-check` records the impulse, function and hd3 benches at tt under several
+simulator settings, and `make hd3-long` records HD3 over eight periods.
 
 ## Core layout
 
 The core (`scrib_core`) is drawn from the kit's PCells by `make layout`, which writes the GDS and
 the LVS netlist under `build/` and the picture `doc/scrib_core_layout.png` (drawn layout of the
-GDS from `make layout`). It measures 205 by 164 um. `make extract` writes the core's extracted
-netlist, which keeps the schematic's instances and net names (`xcore.xs1.g`) and adds Magic's
-wiring capacitance (912 fF), and `make core-lvs` compares the layout with the schematic in the
-kit's KLayout deck, because signoff's schematic reader refuses the isolbox.
+GDS from `make layout`, generated and committed). It measures 205 by 162 um. `make extract`
+writes the core's extracted netlist, which keeps the schematic's instances and net names
+(`xcore.xs1.g`) and adds Magic's wiring capacitance (907 fF), and `make core-lvs` compares the
+layout with the schematic in the kit's KLayout deck (78 devices match), because signoff's
+schematic reader refuses the isolbox.
+
+The capacitors were compensated twice: first on the schematic (`make compensate`,
+`runs/compensation.csv`), then on the extracted core, where the wiring that the drawing adds
+comes off each capacitor (`make compensate-extracted`, `runs/compensation_extracted.csv`):
+CR1 65.9 fF, CR2 60.4 fF, C2 24.1 fF, CB 782.5 fF and C1 2193.5 fF.
 
 The core has its own configuration, `signoff/scrib_core.toml`, with the stability row on the
-extracted core. Its whole run takes 29 s of wall clock and ends in `SIGNOFF OPEN`, with the LVS item
-pending on the tool.
+extracted core. In the CI run it passed DRC, extraction, the stability row and its planted
+layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool.
 
 | Figure | Limit | Extracted core | Run |
 |---|---|---|---|
-| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 0.37 (worst at ss, -40 C, 1.26 V) | scrib_core run, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
-| 1 dB bandwidth of OUT against B (MHz) | printed | 88 to 145 | same |
-
-`make function-extracted` runs the function bench at typical on the extracted core, from
-`tests/cases/scrib_extracted.toml`, a copy of the whole-circuit configuration with the drawn core
-in place of its amplifier and switches. At tt, 1.2 V and 27 C it compares with the schematic as
-follows.
-
-| Figure | Schematic | Extracted core |
-|---|---|---|
-| Rejection of the 6 MHz blocker (dB) | 30.97 | 29.24 |
-| Switch stress margin (mV) | -226.7 | -250.8 |
-| Gate-bulk maximum of boosted NMOS (V) | 1.76 | 1.59 |
-| Output DC offset against IN (mV) | -21.9 | -47.2 |
-| Gain at 10 kHz (dB), impulse bench | 0.13 | -0.39 |
-| -3 dB frequency (MHz), impulse bench | 0.996 | 1.102 |
-| Attenuation at 6 MHz (dB), impulse bench | 30.99 | 29.35 |
-
-The -3 dB frequency on the extracted core is above its limit of 1.08 MHz, because the wiring on
-R1 and R2 adds to the one-unit branch capacitors (see `doc/failures.rst`), so the capacitors
-must be compensated again on the extraction.
+| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 0.28 (worst at ss) | CI run, scrib_core, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
+| 1 dB bandwidth of OUT against B (MHz) | printed | 89 to 149 | same |
 
 ## Layout of the repository
 
@@ -165,7 +166,7 @@ must be compensated again on the extraction.
 | `tables/` | gm/ID and gate delay tables written by `make tables` |
 | `runs/` | records of the design steps and of longer runs |
 | `layout/` | the core's drawing script, its extraction, its KLayout LVS and our geometry figures |
-| `doc/` | design review, port note and failure log |
+| `doc/` | design review, port note, failure log and the layout picture |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 
 ## Ports
