@@ -282,11 +282,18 @@ Time reversal in the Icarus shim at reltol 1e-5
    message came in about 22 runs at reltol 3e-5 and above, and CI runs at 1e-4. Should one come in
    CI, that run fails rather than reads.
 
-Supply and wake benches over their CPU budgets (open)
+Benches over their CPU budgets and CI over 60 minutes (open)
    At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
    with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
    transistors, which the bench keeps because their current and the preset's release are part of
-   its figures.
+   its figures. The wake bench now runs at trtol 7 (above). In the CI run of commit 5bb9b7b on the
+   extracted core every bench but noise and stability was still over its budget (impulse 10.6 to
+   12.2 minutes against 9, function 7.4 to 9.0 against 3.5, wake 4.0 to 5.0 against 3.5, hd3 8.5
+   against 5, supply 8.6 against 4), 463 CPU minutes in all, and the run took 64.5 minutes on 8
+   cores against 60. The impulse, function and hd3 benches pay for trtol 1, which the accuracy
+   record needs. The wake-up now settles within 0.82 us, so the impulse could come earlier than
+   2.5 us after EN, which would shorten the impulse bench by up to a fifth; that needs the accuracy
+   record again first and has not been tried.
 
 Drawn core (scrib_core)
 -----------------------
