@@ -383,6 +383,8 @@ Switch stress on the extracted core (open)
    The function bench on the extracted core at tt, 1.2 V, 27 C read a stress margin of -164.5 mV,
    set by the gate-drain pair of the charge device (xmchg) of the switch between A and CR2, where
    the schematic reads -67.8 mV at the same point. That is the pair of attempt 1 above, where the
-   top plate is lifted over VDD at turn-on. The extracted run has not been probed, so which of the
-   switch's wiring capacitances adds to the lift is not known. It stays with switch_stress on the
-   pending list.
+   top plate is lifted over VDD at turn-on. The CI run of commit 5bb9b7b read -144.7 to -176.4 mV
+   over the twelve corner points, always at that pair. The extracted run has not been probed. The
+   extracted switch holds 2.7 fF from its top plate (ct) to phi and 3.3 fF to x, whose tracks lie
+   beside ct's in the channel, and both rise at turn-on, so a redraw with a supply track beside ct
+   is the next attempt. It has not been tried, and switch_stress stays on the pending list.
