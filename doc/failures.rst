@@ -386,5 +386,9 @@ Switch stress on the extracted core (open)
    top plate is lifted over VDD at turn-on. The CI run of commit 5bb9b7b read -144.7 to -176.4 mV
    over the twelve corner points, always at that pair. The extracted run has not been probed. The
    extracted switch holds 2.7 fF from its top plate (ct) to phi and 3.3 fF to x, whose tracks lie
-   beside ct's in the channel, and both rise at turn-on, so a redraw with a supply track beside ct
-   is the next attempt. It has not been tried, and switch_stress stays on the pending list.
+   beside ct's in the channel, and both rise at turn-on. A copy of the drawing with ct's track
+   moved between the tap's and the bottom plate's took ct's coupling to phi and x under 0.5 fF
+   each, but put 3.6 fF to the tap and 2.6 fF to the gate, and the function bench at tt (1.2 V,
+   27 C, compensation unchanged) read -202.7 mV, set by the gate-drain pair of the top-plate device
+   (xmtop), so it was not kept. A supply track on each side of ct has not been tried, and
+   switch_stress stays on the pending list.
