@@ -166,9 +166,12 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - phib fell about 25 ps after phi rose, so the bottom plate floated and followed the top
        plate below VSS, which put VDD plus 0.25 V across xmxk.
      - blocking
-     - Each phib low pulse encloses its phase's high pulse at both edges, with the lead and lag
-       printed; the switch bench runs from the clock generator with the amplifier on the tap.
-     - three attempts in the failures list; the function bench reads -67.8 mV at tt on the schematic and -164.5 mV at tt on the extracted core, and switch_stress stays on the pending list
+     - Each phib low pulse encloses its phase's high pulse at both edges, with the margin before
+       and after printed; the switch bench runs from the clock generator with the amplifier on
+       the tap.
+     - three attempts in the failures list; the function bench reads -67.8 mV at tt on the
+       schematic and -164.5 mV at tt on the extracted core, and switch_stress stays on the
+       pending list
    * - R21
      - A flat extraction of the core would lose the nets that the benches probe by path.
      - voids runs

@@ -205,8 +205,8 @@ Switch stress in the whole circuit (open)
    and the plate then floated below VSS. The misses below are counted as the attempts on the
    limit, and the row stands on the pending list.
 
-   Attempt 1. Each phib low pulse now encloses its phase at both edges (lead 35 to 63 ps, lag 54
-   to 93 ps over tt, ss and ff), and the switch bench takes its phases from the clock generator.
+   Attempt 1. Each phib low pulse now encloses its phase at both edges (phib falls 35 to 63 ps
+   before phi rises and rises 54 to 93 ps after phi falls, over tt, ss and ff), and the switch bench takes its phases from the clock generator.
    The function bench at tt, 1.2 V, 27 C then read -74.5 mV, set by the gate-drain pair of the
    charge device (xmchg) of the switch between A and CR2. The switch bench read -61.1 mV at tt
    and -66.5 mV at ff (the same pair) and -65.3 mV at ss (phi against VSS). The waveform at tt

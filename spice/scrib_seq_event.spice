@@ -11,7 +11,7 @@
 * The edges are 10-90 % at the buffer inputs, and the delays run from the CLK or EN crossing at
 * half the supply to the buffer input's. Rising bias_en and clk_en and the falling preset are
 * launched by CLK, the others by EN low. A rising EN wakes the sequencer on a CLK edge only if it
-* leads that edge by the setup time.
+* rises at least the setup time before that edge.
 *                                 ss       tt       ff
 .param en_setup           = {seq_pick(262.5p,   212.5p,  162.5p)}
 .param bias_en_rise_edge  = {seq_pick(185.4p,   150.5p,  119.4p)}

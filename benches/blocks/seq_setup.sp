@@ -138,7 +138,7 @@ if woke7 > half
   let woke_last = 1
 end
 if out_of_order = 1
-  echo "error: a copy woke on the edge while a copy with a longer lead missed it"
+  echo "error: a copy woke on the edge while a copy whose EN rose earlier missed it"
 else
   if woke_last = 1 & missed > 0
     echo "en_setup_ps = $&setup_ps"
