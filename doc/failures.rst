@@ -374,10 +374,15 @@ Gain lost to the phase tracks on the extracted core
 
 Trimmed unit joined B to VSS
    The first drawing with the compensated capacitors failed make core-lvs (B joined to VSS and IN)
-   and the kit's DRC (TopMetal1 width), because CB's ninth unit, now trimmed to a 3.475 um side,
-   was chosen to take its group's line down to the array's floor, and a trimmed unit sits off the
-   unit grid, so that line met another. A group's line now leaves from a whole unit, and the core
-   then matched with 78 devices and passed the kit's DRC.
+   and the kit's DRC (TopMetal1 width). CB's ninth unit, now trimmed to a 3.475 um side, was
+   chosen to take its group's line down to the array's floor at the largest of the four offsets.
+   On a unit that narrow, that put the Metal5 island beyond the top plate and onto the strap that
+   joins the unit's bottom plate (VSS) to the one below, and the TopMetal1 island beyond the top
+   plate's edge. Each choice of unit and offset must now keep the island on its own top plate and
+   0.21 um clear of that strap, or the line from below on its own bottom plate, and the script
+   stops where no unit fits. Whole units are still tried first, which keeps the drawing of the CI
+   run; with the check alone, a copy of the script chose the trimmed unit at a fitting offset and
+   matched in make core-lvs too.
 
 Switch stress on the extracted core (open)
    The function bench on the extracted core at tt, 1.2 V, 27 C read a stress margin of -164.5 mV,

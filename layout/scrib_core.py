@@ -237,9 +237,10 @@ def capacitors(subckt):
     wanted = []
     for members in top_groups.values():
         low = min(row for _, row in members)
-        # a trimmed unit sits off the grid, so its group's line leaves from a whole unit
-        whole = [m for m in members if m[1] == low and slots[m]["side"] >= unit_side] or [m for m in members if m[1] == low]
-        wanted.append(("top", slots[members[0]]["nets"][0], whole))
+        # whole units first, a trimmed one only where the lowest row has no whole unit
+        lowest = [m for m in members if m[1] == low]
+        whole = [m for m in lowest if slots[m]["side"] >= unit_side]
+        wanted.append(("top", slots[members[0]]["nets"][0], whole or lowest))
     for (net, _), members in bottom_groups.items():
         low = min(row for _, row in members)
         wanted.append(("bottom", net, [m for m in members if m[1] == low]))
@@ -250,13 +251,24 @@ def capacitors(subckt):
             return round(unit["top"][0] + 0.82 + 0.6 * shift, 3)
         return round(unit["x0"] + plate - 0.35 - 0.6 * shift, 3)
 
+    def fits(kind, unit, shift):
+        """The island lies on its own top plate and clears the Metal5 strap that bridge() draws at
+        the right of the bottom plate (0.21 um, M5.b); a line from below lies on its own plate. A
+        trimmed unit is narrower than the others, so not every shift fits it."""
+        x = line_x(kind, unit, shift)
+        if kind == "top":
+            return x + 0.82 <= unit["top"][2] and x + 0.31 + 0.21 <= unit["plate"][2] - 0.2 - 2.0
+        return unit["plate"][0] + 0.31 <= x <= unit["plate"][2] - 0.31
+
     def room(kind, net, choice):
         x = line_x(kind, slots[choice[0]], choice[1])
         clear = all(abs(x - other_x) >= 0.6 for _, other_x, _ in ports)
         return clear, min([abs(x - other_x) for other, other_x, _ in ports if other != net] or [1e9]), -choice[1]
 
     for kind, net, candidates in sorted(wanted, key=lambda w: (len(w[2]), w[1])):
-        choices = [(slot, shift) for slot in sorted(candidates) for shift in range(4)]
+        choices = [(slot, shift) for slot in sorted(candidates) for shift in range(4) if fits(kind, slots[slot], shift)]
+        if not choices:
+            raise ValueError(f"no unit of {net} can take its line")
         slot, shift = max(choices, key=lambda c: room(kind, net, c))
         if not room(kind, net, (slot, shift))[0]:
             raise ValueError(f"no free Metal4 line for {net}")
