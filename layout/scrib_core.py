@@ -134,16 +134,8 @@ def preset(subckt):
 
 
 def units(subckt):
-    """Unit capacitors of the array by capacitor, as the netlist lists them."""
-    parts = {}
-    for instance in subckt.instances:
-        if instance.model == "cap_cmim":
-            nets, sides = parts.setdefault(netlist.base_name(instance.name), (instance.nodes[:2], []))
-            sides.append(um(instance.params["w"]))
-    # the unit is the most common side, since CR1 and CR2 may be trimmed units of their own
-    every = [side for _, sides in parts.values() for side in sides]
-    unit_side = max(set(every), key=every.count)
-    return unit_side, parts
+    """Unit capacitors of the array by capacitor, as the netlist lists them, and the unit side."""
+    return netlist.array_units(subckt)
 
 
 def arrangement(parts, columns, rows):

@@ -233,31 +233,18 @@ def main():
     return 0
 
 
-def array_capacitors(text):
-    """The capacitors of a core netlist, summed over their unit cap_cmims."""
-    found = dict.fromkeys(CAPACITORS.values(), 0.0)
-    sides = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[3] == "cap_cmim" and netlist.base_name(words[0]) in CAPACITORS:
-            side = netlist.si(words[4].split("=")[1]) * 1e6
-            found[CAPACITORS[netlist.base_name(words[0])]] += netlist.cmim_capacitance(side, side)
-            sides.append(round(side, 3))
-    return found, max(set(sides), key=sides.count)
+def array_capacitors(subckt):
+    """The capacitors of a core subcircuit, summed over their unit cap_cmims, and the unit side."""
+    unit_side, parts = netlist.array_units(subckt)
+    found = {CAPACITORS[name]: sum(netlist.cmim_capacitance(side, side) for side in sides)
+             for name, (_, sides) in parts.items() if name in CAPACITORS}
+    return found, unit_side
 
 
-def pair_capacitance(text, first, second):
-    """Wiring capacitance that the extraction puts between two nets of the core's top level."""
-    total, inside = 0.0, False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "scrib_core"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and len(words) == 4 and words[0].lower().startswith("c") and {words[1], words[2]} == {first, second}:
-            total += netlist.si(words[3])
-    return total
+def pair_capacitance(subckt, first, second):
+    """Wiring capacitance that the extraction puts between two nets of a subcircuit."""
+    return sum(netlist.si(instance.params["value"]) for instance in subckt.instances
+               if instance.model == "C" and set(instance.nodes) == {first, second})
 
 
 def extracted():
@@ -269,12 +256,11 @@ def extracted():
     extracted core at tt, whose capacitors are replaced in its netlist, and the k nearest
     1 MHz is written into the core. Each trial goes into runs/compensation_extracted.csv.
     """
-    schematic_text = CORE.read_text()
     extracted_text = EXTRACTED.read_text()
-    now, unit_side = array_capacitors(schematic_text)
+    now, unit_side = array_capacitors(netlist.read(CORE)["scrib_core"])
     schematic = measured_parasitics(None, WORK / "parasitics_schematic")
     drawn = measured_parasitics(extracted_text, WORK / "parasitics_extracted")
-    a_out = pair_capacitance(extracted_text, "a", "out")
+    a_out = pair_capacitance(netlist.read(EXTRACTED)["scrib_core"], "a", "out")
     added = {"cr1": drawn["c_r1"] - schematic["c_r1"], "cr2": drawn["c_r2"] - schematic["c_r2"],
              "c1": a_out, "c2": drawn["c_a"] - schematic["c_a"] - a_out, "cb": drawn["c_b"] - schematic["c_b"]}
     print("wiring added by the drawing (fF): " + ", ".join(f"{key} {value * 1e15:.2f}" for key, value in added.items()))

@@ -98,6 +98,19 @@ def cmim_units(capacitance, unit_side):
     return [unit_side] * whole + [round(cmim_side(rest) / 0.005) * 0.005]
 
 
+def array_units(subckt):
+    """Unit cap_cmims of a core subcircuit by capacitor, as (nets, sides in um), and the unit
+    side, which is the side most units have: a capacitor may end in one trimmed unit, and CR1,
+    CR2 and C2 may each be one trimmed unit of their own."""
+    parts = {}
+    for instance in subckt.instances:
+        if instance.model == "cap_cmim":
+            nets, sides = parts.setdefault(base_name(instance.name), (instance.nodes[:2], []))
+            sides.append(round(si(instance.params["w"]) * 1e6, 3))
+    every = [side for _, sides in parts.values() for side in sides]
+    return max(set(every), key=every.count), parts
+
+
 def base_name(instance_name):
     """xcb for xcb_3: the capacitor that a unit instance belongs to."""
     return re.sub(r"_\d+$", "", instance_name)
