@@ -7,7 +7,8 @@ xs2 r1 a out phi2 phi2b vdd vss scrib_bsw
 xs3 a r2 out phi1 phi1b vdd vss scrib_bsw
 xs4 r2 b out phi2 phi2b vdd vss scrib_bsw
 
-* capacitor array, bottom plates on the quiet side; sides set by make compensate
+* capacitor array, bottom plates on the quiet side; sides set by make compensate, then by make
+* compensate-extracted on the drawn core (runs/compensation_extracted.csv)
 xcr1_1 r1 vss cap_cmim w=6.575u l=6.575u
 xcr2_1 r2 vss cap_cmim w=6.295u l=6.295u
 xc1_1 a out cap_cmim w=7.925u l=7.925u
