@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long baseline-check tolerance-check crossings accuracy sequencer-share layout core-lvs extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share layout core-lvs extract clean
 
 all: netlists extract
 
@@ -96,6 +96,10 @@ crossings: netlists
 
 accuracy: netlists
 	$(PYTHON) -m scrib.records accuracy
+
+# CI's setting against the reference alone, after a change of the core or the solver
+accuracy-ci: netlists extract
+	$(PYTHON) -m scrib.records accuracy_ci
 
 sequencer-share: netlists
 	$(PYTHON) -m scrib.records sequencer_share
