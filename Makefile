@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share layout core-lvs extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share layout core-lvs extract clean
 
 all: netlists extract
 
@@ -84,6 +84,10 @@ compensate-extracted: netlists extract
 # longer records, run by hand and recorded under runs/
 hd3-long: netlists
 	$(PYTHON) -m scrib.records hd3_long
+
+# the hd3 bench at CI's options and at reltol 1e-5
+hd3-reference: netlists extract
+	$(PYTHON) -m scrib.records hd3_reference
 
 baseline-check: netlists
 	$(PYTHON) -m scrib.records baseline
