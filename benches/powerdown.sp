@@ -33,7 +33,7 @@ xsw_copy4 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 
 .control
 save i(vdd) i(vpin) i(vdd_bias) i(vdd_amp) i(vdd_clk) i(vdd_seq) i(vdd_sw)
-tran 1n 2.6u 0 10n uic
+tran 1n 2.4u 0 10n uic
 meas tran low avg i(vdd) from=0.8u to=1u
 meas tran high avg i(vdd) from=1.8u to=2u
 meas tran pin_low avg i(vpin) from=0.8u to=1u
@@ -62,10 +62,10 @@ echo "ipd_clkgen_na = $&clk_na"
 echo "ipd_seq_na = $&seq_na"
 echo "ipd_switches_na = $&sw_na"
 
-* clock running, 40 whole cycles from 200 ns after it starts
-meas tran running avg i(vdd) from=2.2u to=2.6u
-meas tran clk_running avg i(vdd_clk) from=2.2u to=2.6u
-meas tran seq_running avg i(vdd_seq) from=2.2u to=2.6u
+* clock running, 20 whole cycles from 200 ns after it starts
+meas tran running avg i(vdd) from=2.2u to=2.4u
+meas tran clk_running avg i(vdd_clk) from=2.2u to=2.4u
+meas tran seq_running avg i(vdd_seq) from=2.2u to=2.4u
 let ipd_running = -running * 1e6
 let clk_running_na = -clk_running * 1e9
 let seq_running_na = -seq_running * 1e9

@@ -389,7 +389,7 @@ Switch stress on the extracted core (open)
    set by the gate-drain pair of the charge device (xmchg) of the switch between A and CR2, where
    the schematic reads -67.8 mV at the same point. That is the pair of attempt 1 above, where the
    top plate is lifted over VDD at turn-on. The CI run of commit 5bb9b7b read -144.7 to -176.4 mV
-   over the twelve corner points, always at that pair. The extracted run has not been probed. The
+   over the twelve corner points, always at that pair. The
    extracted switch holds 2.7 fF from its top plate (ct) to phi and 3.3 fF to x, whose tracks lie
    beside ct's in the channel, and both rise at turn-on. A copy of the drawing with ct's track
    moved between the tap's and the bottom plate's took ct's coupling to phi and x under 0.5 fF
@@ -397,3 +397,18 @@ Switch stress on the extracted core (open)
    27 C, compensation unchanged) read -202.7 mV, set by the gate-drain pair of the top-plate device
    (xmtop), so it was not kept. A supply track on each side of ct has not been tried, and
    switch_stress stays on the pending list.
+
+   A probed copy of the function bench at tt, 1.2 V, 27 C (1.2 us, the same -164.5 mV, which it
+   reaches in the first clocked cycles after EN and then in every cycle) shows the turn-on of
+   that switch. With phi1b down to 0.18 V and phi1 at 0.46 V, ct is already at 1.235 V while the
+   bottom plate has not moved (27 mV): phi's rise through the 2.7 fF of ct to phi gives about
+   35 mV. The gate is at -0.10 V, pushed down by phib's fall through 3.9 fF from the gate to
+   phib. Then xk falls from 0.96 to 0.33 V into the bottom plate within 0.1 ns and lifts both
+   plates (bottom plate 0.20 V), while x falls more slowly (0.97 V then, 0.60 V 0.1 ns later), so
+   the top-plate device and the gate follow only about 0.15 ns later. The worst instant has ct at
+   1.330 V over a gate at -0.035 V: about 35 mV from phi, about 95 mV from xk's charge lifting
+   the plates faster than the 1.2 um charge device drains them, and 35 mV of gate below VSS
+   from phib. Shielding ct from phi and the gate from phib would take off about 70 mV of the
+   165; the rest asks for xk's charge to go elsewhere than the floating plates, or for a faster
+   hold of the top plate, which adds load to the boosted gate while the switch's resistance
+   already misses its budget at one crossing. Neither is tried yet.
