@@ -8,7 +8,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from scrib.compensate import figures as printed_figures
+
 WORK = Path("build/records")
+
+
+def summary_figures(text):
+    """Figures of signoff's summary lines, written as name=value pairs."""
+    return {match.group(1): float(match.group(2)) for match in re.finditer(r"(\w+)=([-+0-9.eE]+)", text)}
 
 
 def variant(label, bench, deck, post=None, options=None):
@@ -34,7 +41,7 @@ def variant(label, bench, deck, post=None, options=None):
                "--at", "vdd=1.2", "--at", "temp=27", "-j", "1", "--out", f"build/signoff/record_{label}"]
     result = subprocess.run(command, capture_output=True, text=True)
     (WORK / f"{label}.log").write_text(result.stdout + result.stderr)
-    return {match.group(1): float(match.group(2)) for match in re.finditer(r"(\w+)=([-+0-9.eE]+)", result.stdout)}
+    return summary_figures(result.stdout)
 
 
 def baseline():
@@ -114,7 +121,7 @@ def hd3_reference():
             raise SystemExit(f"{label}: no run folder; see {WORK / f'{label}.log'}")
         result = subprocess.run([sys.executable, "-m", "scrib.post", "hd3", str(folders[0])],
                                 capture_output=True, text=True)
-        found = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, flags=re.M)}
+        found = printed_figures(result.stdout)
         if "hd3_dbc" not in found:
             raise SystemExit(f"{label}: no hd3_dbc from the waveform ({result.stderr.strip()})")
         reversals = (folders[0] / "run.log").read_text(errors="replace").count("time reversal")
@@ -176,7 +183,7 @@ def tolerance(workers=8):
         log = WORK / f"{label}.log"
         if log.is_file() and f"{bench} tt " in log.read_text():
             text = log.read_text()
-            found = {m.group(1): float(m.group(2)) for m in re.finditer(r"(\w+)=([-+0-9.eE]+)", text)}
+            found = summary_figures(text)
         else:
             found = variant(label, bench, Path(f"benches/{bench}.sp").read_text(), options=options[name])
         return case, found, run_seconds(label)
@@ -276,8 +283,7 @@ def accuracy_table(points=None, settings=None, name="impulse_accuracy"):
             if len(folders) == 1:
                 result = subprocess.run([sys.executable, "-m", "scrib.post", "impulse", str(folders[0])],
                                         capture_output=True, text=True)
-                found = {m.group(1): float(m.group(2))
-                         for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, flags=re.M)}
+                found = printed_figures(result.stdout)
                 log = folders[0] / "run.log"
                 if log.exists():
                     reversals = log.read_text(errors="replace").count("time reversal")
@@ -363,18 +369,18 @@ def crossings(workers=4, rerun=True):
         command = ["signoff", "sim", str(config_path), bench, "--corner", corner, "--samples", "0",
                    "-j", "1", "--out", f"build/signoff/{label}"]
         log_path = WORK / f"{label}.log"
-        if rerun or not log_path.exists():
+        code_path = WORK / f"{label}.code"
+        # without rerun, a case is read back only where its exit code was kept
+        if rerun or not code_path.exists():
             result = subprocess.run(command, capture_output=True, text=True)
             WORK.mkdir(parents=True, exist_ok=True)
             log_path.write_text(result.stdout + result.stderr)
-            code = result.returncode
-        else:
-            code = 0 if "Not a sign-off" in log_path.read_text() else 1
+            code_path.write_text(f"{result.returncode}\n")
+        code = int(code_path.read_text())
         # signoff's summary line shortens long lists, so the figures come from the run's own log
         found = {}
         for log in sorted(Path(f"build/signoff/{label}").glob("spec/*/*/*.log")):
-            found.update({m.group(1): float(m.group(2)) for m in
-                          re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), flags=re.M)})
+            found.update(printed_figures(log.read_text(errors="replace")))
         return case, found, code
 
     cases = [(bench, corner[0]) for bench in BLOCK_LIMITS for corner in CROSSINGS]
