@@ -291,9 +291,29 @@ Benches over their CPU budgets and CI over 60 minutes (open)
    12.2 minutes against 9, function 7.4 to 9.0 against 3.5, wake 4.0 to 5.0 against 3.5, hd3 8.5
    against 5, supply 8.6 against 4), 463 CPU minutes in all, and the run took 64.5 minutes on 8
    cores against 60. The impulse, function and hd3 benches pay for trtol 1, which the accuracy
-   record needs. The wake-up now settles within 0.82 us, so the impulse could come earlier than
-   2.5 us after EN, which would shorten the impulse bench by up to a fifth; that needs the accuracy
-   record again first and has not been tried.
+   record needs.
+
+   Three changes followed. ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the
+   configuration's `klu` option) a pair of 0.6 us function runs started together took 61 s
+   against 72 s with the same number of time points, and eight runs at tt on the extracted core
+   took 13 to 21 % less CPU than the CI run's at the same points on the impulse bench, 15 % on
+   hd3, 20 % on supply, 18 % on powerdown and 3 % on function. The figures move only as far as
+   two trapezoidal grids part: the impulse figures at three points by up to 0.031 dB and
+   0.34 %, HD3 by 0.02 dB, and the rejection, supply, power-down and wake-up figures by under
+   0.1 %. The accuracy record on the extracted core with KLU (runs/impulse_accuracy_ci.csv,
+   make accuracy-ci) meets the rule at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V, with errors
+   of at most 0.029 dB, 0.30 % and 0.035 dB. The noise deck turns KLU off, because .noise does
+   not work with it. The wake bench now returns IN to the common mode 2.0 us after EN instead
+   of 2.6 us. Measured on the CI run's records, the held level then gives the same settle time
+   within one clock period at every point. The powerdown bench averages the current with CLK
+   running over 20 cycles instead of 40.
+
+   An earlier impulse was measured on the same records and not taken. The baseline's drift over
+   the 0.3 us before the impulse must stay under 10 uV. It reads up to 207 uV for an impulse at
+   1.5 us, up to 43 uV at 1.8 us and up to 11 uV at 2.0 to 2.2 us, where the wake-up tail still
+   swings slowly, so the impulse stays at 2.5 us. The function and hd3 benches keep their fit's
+   1.6 us start, because the tone's fitted amplitude still moves by up to 0.2 % between fits that
+   start at 1.2 and 1.6 us, which is as large as the third harmonic.
 
 Drawn core (scrib_core)
 -----------------------

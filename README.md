@@ -71,8 +71,13 @@ probed. The function bench prints OUT - IN as `dc_offset_mv` at every point.
 
 The impulse figures at reltol 1e-4 and trtol 1 agree with references at reltol 1e-5 within
 0.018 dB, 0.092 % and 0.009 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V
-(`runs/impulse_accuracy.csv`, `make accuracy`, schematic core at commit d46486b). The bench is one
-run whose impulse comes 2.5 us after EN, with its baseline from the same run.
+(`runs/impulse_accuracy.csv`, `make accuracy`, schematic core at commit d46486b, Sparse 1.3
+solver). On the extracted core with the KLU solver that CI now uses, they agree within 0.029 dB,
+0.30 % and 0.035 dB at the same three points (`runs/impulse_accuracy_ci.csv`,
+`make accuracy-ci`). The bench is one run whose impulse comes 2.5 us after EN, with its baseline
+from the same run. The hd3 bench reads 53.60 dBc at CI's setting and 53.57 dBc at reltol 1e-5
+(`runs/hd3_reference.csv`, `make hd3-reference`, extracted core, tt), so the HD3 miss is not the
+simulator's tolerance.
 
 The magnitude response of one impulse run (tt, 1.2 V, 27 C, trapezoidal steps, the `trap_1e-14`
 run of `make tolerance-check`, schematic core of the first landing) is in `doc/response_tt.png`.
@@ -124,11 +129,12 @@ Other targets: `make blocks` runs the block benches at typical, `make tables` re
 and gate delay tables, `make compensate` repeats the CF search and rewrites the core's capacitors,
 `make compensate-extracted` repeats it on the extracted core, `make layout`, `make extract` and
 `make core-lvs` draw, extract and check the core, `make accuracy` records the impulse figures
-against references at reltol 1e-5, `make crossings` runs each block's bench at the crossings of
-the specification's ranges, `make sequencer-share` records the sequencer's share of a run,
-`make baseline-check` records the impulse at two delays and two tolerances,
-`make tolerance-check` records the impulse, function and hd3 benches at tt under several
-simulator settings, and `make hd3-long` records HD3 over eight periods.
+against references at reltol 1e-5 (`make accuracy-ci` at CI's setting alone), `make crossings`
+runs each block's bench at the crossings of the specification's ranges, `make sequencer-share`
+records the sequencer's share of a run, `make baseline-check` records the impulse at two delays
+and two tolerances, `make tolerance-check` records the impulse, function and hd3 benches at tt
+under several simulator settings, `make hd3-reference` records the hd3 bench against reltol
+1e-5, and `make hd3-long` records HD3 over eight periods.
 
 ## Core layout
 
