@@ -144,7 +144,8 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
        reltol 1e-5 doubles the run.
      - blocks CI
      - The single-run impulse of R12, with its accuracy recorded at ss, tt and ff.
-     - runs/impulse_accuracy.csv, as R12.
+     - runs/impulse_accuracy.csv, as R12, and runs/impulse_accuracy_ci.csv on the extracted core
+       with the KLU solver: at most 0.029 dB, 0.30 % and 0.035 dB from the references
    * - R18
      - The per-run budgets add up to more than the CI target.
      - blocks CI
