@@ -8,9 +8,9 @@ ven en 0 pwl(0 0 200n 0 200.1n {vdd})
 
 * settled reference from the same run
 * The event model's Icarus run can't be started twice in one ngspice process, so there is no
-* companion run. IN returns to the common mode 2.0 us after EN, and the output's level 1.2 to
+* companion run. IN returns to the common mode 2.6 us after EN, and the output's level 1.2 to
 * 1.5 us later, within about 0.4 mV of its end value, is the reference.
-.param t_return = 2200n
+.param t_return = 2800n
 vsrc src 0 pwl(0 {0.6 + held} {t_return} {0.6 + held} {t_return + 0.1n} 0.6)
 
 * XSPICE drops trtol to 1 in a circuit with event-driven devices. The settling time moves by one
@@ -21,7 +21,7 @@ set xtrtol=7
 save v(xdut.phi1) v(out) v(en) v(src)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3.7u 0 0.2n uic
+tran 0.1n 4.3u 0 0.2n uic
 wrdata wake.txt v(xdut.phi1) v(out) v(en) v(src)
 rusage time
 .endc

@@ -3,8 +3,9 @@
 
 * input buffer, gated by the enable
 * The first gate is a NAND2 with clk_en, so a running CLK moves no internal node while the
-* filter is powered down. ckn and ckl are NORs with enb, so that every latch and phase gate
-* is held closed by its clock in power-down, as ckb alone would leave phase 2 armed.
+* filter is powered down. ckn and ckl are NORs with enb, so that both phase gates are held
+* closed by their clocks in power-down, as ckb alone would leave phase 2 armed. The latches'
+* CLK-side devices still switch there, and their NAND2s hold en1 and en2 low.
 * size 2 first stage, about 6 fF on the 50 ohm pin with the latch gates and ckn
 xmib0n1 ckb clk nib0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib0n2 nib0 clk_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -32,7 +33,8 @@ xmenp enb clk_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * enable latches
 * We pass clk_en to each phase gate through a latch that is open only while that gate is blocked
 * by its clock, because an enable rising just before a clock edge otherwise gives a runt phase that
-* is shorter than the feedback delay, and the other phase then starts on top of it. The latches
+* is shorter than the loop through the other phase's gate, and the other phase then starts on top
+* of it. The latches
 * are clocked by clk and its gated complements ckb and ckn, one stage ahead of the gate clocks ck
 * and ckl. The NAND2 in each clears it at once when clk_en falls, so power-down never waits for a
 * clock edge.
@@ -61,8 +63,9 @@ xmh2n x2 ckb en2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u
 xmh2p x2 clk en2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * phase 1 gate, NAND3 of ck, phi2b and en1
-* 2.5 um NMOS so the three-high stack falls like a size 2 inverter into 15 fF of driver gates
-* 1.5 um PMOS, the rising n1 ends phase 1 and only needs to beat the feedback delay
+* 2.5 um NMOS so the three-high stack falls like a size 2 inverter into about 8 fF of
+* pre-driver gates
+* 1.5 um PMOS, the rising n1 only ends phase 1, and phase 2 waits for phi1b anyway
 xmna1 n1 ck na1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmna2 na1 phi2b na2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmna3 na2 en1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -83,7 +86,7 @@ xmpb3 n2 en2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u
 * needs its bottom plate released before phi lifts its gate and held until phi has let go.
 * phi1 follows n1 three stages late, and phi1b is the AND of n1 and that two-stage copy, so
 * phi1b falls with n1 and rises with the copy, one stage ahead and one stage behind phi1.
-* size 2, into the delay inverter and the phi1b NAND
+* size 2, into the phi1 pre-driver
 xma1n a1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xma1p a1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * size 1.2 pre-driver into the 10 fF of the phi1 driver and a NAND input

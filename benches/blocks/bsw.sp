@@ -103,7 +103,7 @@ xpd apd bpd tappd phipd phibpd vddpd 0 scrib_bsw
 
 .control
 * operating point by a short supply ramp
-* At ss, -40 C the five clock generators' off stacks leave the DC problem too stiff for gmin and
+* At ss, -40 C the four clock generators' off stacks leave the DC problem too stiff for gmin and
 * source stepping, and the default transient search with 100 ns steps fails as well. The search
 * runs 1 us, so the bias of each tap amplifier (2 pF on vbn) has settled before the clock starts.
 optran 1 1 1 1n 1u 5n

@@ -43,19 +43,26 @@ meas tran t2r when v(phi2)=$&half rise=1 from=300n
 meas tran t2f when v(phi2)=$&half fall=1 from=300n
 meas tran t1r when v(phi1)=$&half rise=1 from=300n
 
-* enclosure of each phase by its phib, the phib edge just before a phase rise and just after its fall
+* enclosure of each phase by its phib
+* One pulse of each phase, its first rise after 300 ns, the fall after it and the next rise.
+* phib's rise is searched from the pulse's rise and its fall from the pulse's fall, so a phib
+* that lets go early or takes hold late reads negative.
+let p1f = -1
+let p1r2 = -1
+let p2f = -1
+let p2r2 = -1
+meas tran p1f when v(phi1)=$&half fall=1 from=$&t1r
+meas tran p1r2 when v(phi1)=$&half rise=2 from=300n
+meas tran p2f when v(phi2)=$&half fall=1 from=$&t2r
+meas tran p2r2 when v(phi2)=$&half rise=2 from=300n
 let t1bf = -1
 let t1br = -1
 let t2bf = -1
 let t2br = -1
-let from1r = t1r - 1n
-let from1f = t1f - 1n
-let from2r = t2r - 1n
-let from2f = t2f - 1n
-meas tran t1bf when v(phi1b)=$&half fall=1 from=$&from1r
-meas tran t1br when v(phi1b)=$&half rise=1 from=$&from1f
-meas tran t2bf when v(phi2b)=$&half fall=1 from=$&from2r
-meas tran t2br when v(phi2b)=$&half rise=1 from=$&from2f
+meas tran t1br when v(phi1b)=$&half rise=1 from=$&t1r
+meas tran t1bf when v(phi1b)=$&half fall=1 from=$&p1f
+meas tran t2br when v(phi2b)=$&half rise=1 from=$&t2r
+meas tran t2bf when v(phi2b)=$&half fall=1 from=$&p2f
 
 * 10-90% edges of the four outputs
 let e1r = -1
@@ -105,7 +112,7 @@ let ok = 1
 if t1f < 0 | t2r < 0 | t2f < 0 | t1r < 0
   let ok = 0
 end
-if t1bf < 0 | t1br < 0 | t2bf < 0 | t2br < 0
+if p1f < 0 | p1r2 < 0 | p2f < 0 | p2r2 < 0 | t1bf < 0 | t1br < 0 | t2bf < 0 | t2br < 0
   let ok = 0
 end
 if e1r < 0 | e1f < 0 | e1br < 0 | e1bf < 0 | e2r < 0 | e2f < 0 | e2br < 0 | e2bf < 0
@@ -144,10 +151,10 @@ else
   let phase_min_ps = vecmin(widths)*1e12
   echo "nonoverlap_12_ps = $&nonoverlap_12_ps"
   echo "nonoverlap_21_ps = $&nonoverlap_21_ps"
-  let lead_1_ps = (t1r - t1bf)*1e12
-  let lag_1_ps = (t1br - t1f)*1e12
-  let lead_2_ps = (t2r - t2bf)*1e12
-  let lag_2_ps = (t2br - t2f)*1e12
+  let lead_1_ps = (p1r2 - t1bf)*1e12
+  let lag_1_ps = (t1br - p1f)*1e12
+  let lead_2_ps = (p2r2 - t2bf)*1e12
+  let lag_2_ps = (t2br - p2f)*1e12
   let lead_min_ps = lead_1_ps
   if lead_2_ps < lead_min_ps
     let lead_min_ps = lead_2_ps
