@@ -141,6 +141,14 @@ Testbench hung on a reset fault
    time (the sequence takes 42.3 us), and the planted fault reports unknown outputs from the
    first reset on.
 
+Enclosure measure that could pass a broken phib
+   The clock generator's bench took each phib edge as the first one after a point 1 ns ahead of
+   its phase's edge. A phib that rose more than 1 ns before its phase fell would then have been
+   measured against the next cycle's rise, and read as a large positive lag. The search now
+   starts at the phase pulse's own rise for phib's rise and at its own fall for phib's fall, so
+   such a phib reads negative. At tt the bench reads a lead of 46.5 ps and a lag of 102.8 ps,
+   and the crossings record, run again with the new measure, reads the same figures.
+
 Whole circuit
 -------------
 
@@ -293,20 +301,22 @@ Benches over their CPU budgets and CI over 60 minutes (open)
    cores against 60. The impulse, function and hd3 benches pay for trtol 1, which the accuracy
    record needs.
 
-   Three changes followed. ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the
+   Two changes followed. ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the
    configuration's `klu` option) a pair of 0.6 us function runs started together took 61 s
    against 72 s with the same number of time points, and eight runs at tt on the extracted core
    took 13 to 21 % less CPU than the CI run's at the same points on the impulse bench, 15 % on
    hd3, 20 % on supply, 18 % on powerdown and 3 % on function. The figures move only as far as
    two trapezoidal grids part: the impulse figures at three points by up to 0.031 dB and
-   0.34 %, HD3 by 0.02 dB, and the rejection, supply, power-down and wake-up figures by under
+   0.34 %, HD3 by 0.02 dB, and the rejection, supply and power-down figures by under
    0.1 %. The accuracy record on the extracted core with KLU (runs/impulse_accuracy_ci.csv,
    make accuracy-ci) meets the rule at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V, with errors
    of at most 0.029 dB, 0.30 % and 0.035 dB. The noise deck turns KLU off, because .noise does
-   not work with it. The wake bench now returns IN to the common mode 2.0 us after EN instead
-   of 2.6 us. Measured on the CI run's records, the held level then gives the same settle time
-   within one clock period at every point. The powerdown bench averages the current with CLK
-   running over 20 cycles instead of 40.
+   not work with it. The powerdown bench averages the current with CLK running over 20 cycles
+   instead of 40. A wake bench that returned IN to the common mode 2.0 us after EN instead of
+   2.6 us gave the same settle time within one clock period on the CI run's records, but it was
+   not kept. Its held record would end 2.0 us after EN, so with the 0.5 us hold that the
+   measurement asks for, a settle time between 1.5 and 2.0 us, which meets the 2 us row, could
+   not be measured.
 
    An earlier impulse was measured on the same records and not taken. The baseline's drift over
    the 0.3 us before the impulse must stay under 10 uV. It reads up to 207 uV for an impulse at
