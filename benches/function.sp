@@ -11,7 +11,7 @@ save v(xdut.phi1) v(out) v(in)
 .include $ROOT/benches/stress.inc
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 4.21u 0 0.2n uic
+tran 0.1n 3.81u 0 0.2n uic
 wrdata function.txt v(xdut.phi1) v(out) v(in)
 .include $ROOT/benches/stress_measure.inc
 rusage time

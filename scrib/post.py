@@ -128,7 +128,7 @@ def impulse(folder):
     emit(figures)
 
 
-def function(folder, tones=(390.625e3, 6e6), window=(1.6e-6, 4.16e-6)):
+def function(folder, tones=(390.625e3, 6e6), window=(1.2e-6, 3.76e-6)):
     record = read_record(folder / "function.txt", ["phi1", "out", "in"])
     ends = phase1_ends(record, start=window[0])
     ends = ends[ends <= window[1]]

@@ -210,7 +210,7 @@ def tolerance(workers=8):
 # Impulse figures at CI's settings against a reltol 1e-5 reference, at typical and at the two
 # extremes that moved most in the first landing's records
 ACCURACY_POINTS = [("tt", 1.2, 27), ("ss", 1.26, -40), ("ff", 1.14, 85)]
-# (reltol, xtrtol): CI's setting first, the reference last
+# (reltol, xtrtol), the reference last
 ACCURACY_SETTINGS = [("1e-4", 7), ("3e-5", 7), ("1e-4", 1), ("3e-5", 1), ("1e-5", 1)]
 ACCURACY_FIGURES = ["gain_10k_db", "f3db_mhz", "atten_6m_db", "ring_pct", "baseline_drift_uv"]
 
@@ -235,14 +235,15 @@ def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy"):
     if not options or "reltol=1e-4" not in options.group(1):
         raise SystemExit("signoff/scrib.toml has no options line with reltol=1e-4")
     deck = Path("benches/impulse.sp").read_text()
-    if "xtrtol" in deck or deck.count(".control\n") != 1:
-        raise SystemExit("benches/impulse.sp must have one .control block and leave xtrtol to this record")
+    own = re.findall(r"^set xtrtol=\d+$", deck, flags=re.M)
+    if len(own) != 1:
+        raise SystemExit("benches/impulse.sp must set xtrtol exactly once")
 
     def trial(case):
         (corner, vdd, temp), (reltol, xtrtol) = case
         label = f"{name}_{corner}_{reltol}_trtol{xtrtol}"
         deck_path = Path("build") / f"{label}.sp"
-        deck_path.write_text(deck.replace(".control\n", f".control\nset xtrtol={xtrtol}\n"))
+        deck_path.write_text(deck.replace(own[0], f"set xtrtol={xtrtol}"))
         config = source.replace(options.group(0), f'options = "{options.group(1).replace("reltol=1e-4", f"reltol={reltol}")}"')
         config = config.replace('deck = "benches/impulse.sp"', f'deck = "{deck_path}"')
         config = re.sub(r"^minutes = \d+$", "minutes = 240", config, flags=re.M)
@@ -261,9 +262,14 @@ def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy"):
     accuracy_table(points, settings, name)
 
 
+# the extracted core with KLU: CI's trtol 3 beside the trtol 1 that XSPICE sets, and the looser steps
+# that were tried
+ACCURACY_CI_SETTINGS = [("1e-4", 1), ("1e-4", 2), ("1e-4", 3), ("3e-5", 7), ("1e-5", 1)]
+
+
 def accuracy_ci():
-    """CI's setting against the reference alone, at the three points of ACCURACY_POINTS."""
-    accuracy(settings=[ACCURACY_SETTINGS[2], ACCURACY_SETTINGS[-1]], name="impulse_accuracy_ci")
+    """The settings of ACCURACY_CI_SETTINGS at the three points of ACCURACY_POINTS."""
+    accuracy(settings=ACCURACY_CI_SETTINGS, name="impulse_accuracy_ci")
 
 
 def accuracy_table(points=None, settings=None, name="impulse_accuracy"):
