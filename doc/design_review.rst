@@ -145,14 +145,15 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - blocks CI
      - The single-run impulse of R12, with its accuracy recorded at ss, tt and ff.
      - runs/impulse_accuracy.csv, as R12, and runs/impulse_accuracy_ci.csv on the extracted core
-       with the KLU solver: at most 0.029 dB, 0.30 % and 0.035 dB from the references
+       with the KLU solver: at CI's trtol 3, at most 0.006 dB, 0.15 % and 0.031 dB from the
+       references
    * - R18
      - The per-run budgets add up to more than the CI target.
      - blocks CI
      - Recounted at about 390 CPU minutes at the budgets, and the layout fault is aimed at LVS.
-     - Each bench's CPU time and CI's wall clock in the README: the CI run's benches took 463 CPU
-       minutes of ngspice analysis and the run 64.5 minutes on 8 cores against 60, and every
-       bench but noise and stability is over its CPU budget; run_time stands on the pending list
+     - Each bench's CPU time and CI's wall clock in the README: the CI run of commit 35456cf took
+       391 CPU minutes of ngspice analysis and 54.7 minutes on 8 cores. The function, wake, hd3
+       and supply benches are over their CPU budgets, and run_time stands on the pending list
    * - R19
      - With the event model in the long benches, a transistor sequencer that never releases the
        preset would pass every row.

@@ -290,7 +290,7 @@ Time reversal in the Icarus shim at reltol 1e-5
    message came in about 22 runs at reltol 3e-5 and above, and CI runs at 1e-4. Should one come in
    CI, that run fails rather than reads.
 
-Benches over their CPU budgets and CI over 60 minutes (open)
+Benches over their CPU budgets (open) and CI over 60 minutes
    At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
    with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
    transistors, which the bench keeps because their current and the preset's release are part of
@@ -301,29 +301,46 @@ Benches over their CPU budgets and CI over 60 minutes (open)
    cores against 60. The impulse, function and hd3 benches pay for trtol 1, which the accuracy
    record needs.
 
-   Two changes followed. ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the
-   configuration's `klu` option) a pair of 0.6 us function runs started together took 61 s
-   against 72 s with the same number of time points, and eight runs at tt on the extracted core
-   took 13 to 21 % less CPU than the CI run's at the same points on the impulse bench, 15 % on
-   hd3, 20 % on supply, 18 % on powerdown and 3 % on function. The figures move only as far as
-   two trapezoidal grids part: the impulse figures at three points by up to 0.031 dB and
-   0.34 %, HD3 by 0.02 dB, and the rejection, supply and power-down figures by under
-   0.1 %. The accuracy record on the extracted core with KLU (runs/impulse_accuracy_ci.csv,
-   make accuracy-ci) meets the rule at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V, with errors
-   of at most 0.029 dB, 0.30 % and 0.035 dB. The noise deck turns KLU off, because .noise does
-   not work with it. The powerdown bench averages the current with CLK running over 20 cycles
-   instead of 40. A wake bench that returned IN to the common mode 2.0 us after EN instead of
-   2.6 us gave the same settle time within one clock period on the CI run's records, but it was
-   not kept. Its held record would end 2.0 us after EN, so with the 0.5 us hold that the
-   measurement asks for, a settle time between 1.5 and 2.0 us, which meets the 2 us row, could
-   not be measured.
+   ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the configuration's `klu`
+   option) a pair of 0.6 us function runs started together took 61 s against 72 s with the same
+   number of time points, and the figures move only as far as two trapezoidal grids part: the
+   impulse figures at three points by up to 0.031 dB and 0.34 %, HD3 by 0.02 dB, and the
+   rejection, supply and power-down figures by under 0.1 %. The noise deck turns KLU off,
+   because .noise does not work with it. The powerdown bench now averages the current with CLK
+   running over 20 cycles instead of 40. With eight runs at once the saving shrank, and the CI
+   run of commit f6987d1 took 3600 s, with 437 CPU minutes (impulse 9.7 to 11.4 minutes a run,
+   function 7.6 to 8.7, wake 4.4 to 5.2). The supply run, which the locked row order puts after
+   every wake run, started at 50.8 minutes and ran alone for its last three.
+
+   Two further changes followed. The accuracy record on the extracted core with KLU
+   (runs/impulse_accuracy_ci.csv, make accuracy-ci) holds the impulse bench at reltol 1e-4 with
+   trtol 1, 2 and 3, and at reltol 3e-5 with trtol 7, against references at reltol 1e-5 and
+   trtol 1 at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V. Trtol 3 meets the rule at all three
+   points (at most 0.006 dB, 0.15 % and 0.031 dB) and took 466 to 536 s against 588 to 662 s at
+   trtol 1, with seven runs going in each batch. Reltol 3e-5 with trtol 7, which met the rule on
+   the schematic core, misses it on the extracted core by up to 1.6 % in f3db. The impulse deck
+   now sets trtol 3 itself, and the function and hd3 benches stay at trtol 1, because the stress
+   margin is a peak that coarser steps could miss. The function bench now fits its tones from
+   1.2 us instead of 1.6 us and ends at 3.81 us. Between those starts, the tone's fitted
+   amplitude moves by 0.2 %, while the rejection moves by up to 0.46 dB at either start as the
+   window slides, because the fit holds only the two tones. The hd3 bench keeps its 1.6 us start,
+   since that 0.2 % is as large as the third harmonic.
+
+   A wake bench that returned IN to the common mode 2.0 us after EN instead of 2.6 us gave the
+   same settle time within one clock period on the CI run's records, but it was not kept. Its
+   held record would end 2.0 us after EN, so with the 0.5 us hold that the measurement asks for,
+   a settle time between 1.5 and 2.0 us, which meets the 2 us row, could not be measured.
 
    An earlier impulse was measured on the same records and not taken. The baseline's drift over
    the 0.3 us before the impulse must stay under 10 uV. It reads up to 207 uV for an impulse at
    1.5 us, up to 43 uV at 1.8 us and up to 11 uV at 2.0 to 2.2 us, where the wake-up tail still
-   swings slowly, so the impulse stays at 2.5 us. The function and hd3 benches keep their fit's
-   1.6 us start, because the tone's fitted amplitude still moves by up to 0.2 % between fits that
-   start at 1.2 and 1.6 us, which is as large as the third harmonic.
+   swings slowly, so the impulse stays at 2.5 us.
+
+   The CI run of commit 35456cf then took 3281 s (54.7 minutes) with 391 CPU minutes, and the
+   impulse bench 7.2 to 8.1 minutes at tt, within its 9. The function bench (7.6 to 9.0
+   minutes against 3.5), wake (4.5 to 5.4 against 3.5), hd3 (7.6 against 5) and supply (8.1
+   against 4) are still over their budgets, and the powerdown bench took 0.7 and 1.1 minutes at
+   ff. These stay open.
 
 Drawn core (scrib_core)
 -----------------------

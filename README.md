@@ -32,28 +32,28 @@ simulation. Every device is an sg13_lv MOS or a cap_cmim.
 
 ## Results
 
-Every whole-circuit figure below is from the CI run, `.ci/run` on a clean clone of commit 5bb9b7b
+Every whole-circuit figure below is from the CI run, `.ci/run` on a clean clone of commit 35456cf
 (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`. Its view is
 the extracted core: the core's amplifier, switches, capacitor array and preset switches as drawn,
 with Magic's wiring capacitance (`make extract`), and the bias, clock generator and sequencer from
 their schematics. signoff prints "met on the schematic" for these rows because those three cells
-have no layout. The simulator runs at reltol 1e-4 with trapezoidal steps, and the impulse,
-function and hd3 benches at trtol 1 (`runs/impulse_accuracy.csv`). The specification's limits
+have no layout. The simulator runs at reltol 1e-4 with trapezoidal steps and the KLU solver,
+the impulse bench at trtol 3 and the function and hd3 benches at trtol 1. The specification's limits
 are in `signoff/scrib.limits.toml`, and rows still open are in `signoff/pending`.
 
 | Figure | Limit | tt | ss and ff | Run and view |
 |---|---|---|---|---|
-| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.12 to 0.29 | -0.18 to 0.38 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
-| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.987 to 1.016 | 0.977 to 1.031 | same |
-| Attenuation at 6 MHz (dB) | at least 28 | 33.65 to 33.84 | 33.20 to 34.39 | same |
-| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.027 to 0.137 | 0.046 to 0.161 | same |
-| V(A) - V(IN), V(B) - V(IN) (mV) | printed | 7.0 to 14.3 | 6.7 to 14.3 | same |
-| Gain, -3 dB, attenuation under mismatch | as above | 0.08 to 0.15 dB, 0.995 to 1.002 MHz, 33.63 to 33.70 dB | | CI run, impulse bench, 10 samples at tt; extracted core |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 33.75 (1.2 V, 27 C); 33.64 to 34.01 | 33.29 to 34.55 | CI run, function bench; extracted core |
-| Output DC offset, OUT - IN (mV) | printed | 10.6 (1.2 V, 27 C); 8.5 to 14.1 | 5.2 to 17.3 | same |
-| Switch stress margin (mV) | at least 0 | -164.5 (1.2 V, 27 C); -176.4 to -148.0 | -172.1 to -144.7 | same (missed, on the pending list) |
+| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.05 to 0.30 | -0.14 to 0.32 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
+| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.982 to 1.013 | 0.974 to 1.035 | same |
+| Attenuation at 6 MHz (dB) | at least 28 | 33.61 to 33.84 | 33.20 to 34.41 | same |
+| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.082 to 0.132 | 0.041 to 0.214 | same |
+| V(A) - V(IN), V(B) - V(IN) (mV) | printed | 7.0 to 14.2 | 6.6 to 14.3 | same |
+| Gain, -3 dB, attenuation under mismatch | as above | 0.04 to 0.18 dB, 0.992 to 1.008 MHz, 33.54 to 33.75 dB | | CI run, impulse bench, 10 samples at tt; extracted core |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 33.49 (1.2 V, 27 C); 33.45 to 33.61 | 33.11 to 34.32 | CI run, function bench; extracted core |
+| Output DC offset, OUT - IN (mV) | printed | 10.4 (1.2 V, 27 C); 8.3 to 13.9 | 5.0 to 17.2 | same |
+| Switch stress margin (mV) | at least 0 | -164.5 (1.2 V, 27 C); -176.4 to -148.0 | -172.1 to -144.8 | same (missed, on the pending list) |
 | Gate-bulk maximum of boosted NMOS (V) | printed | 1.49 to 1.58 | 1.45 to 1.62 | same |
-| Wake-up to 1 % (us) | at most 2 | 0.735 to 0.805; 0.775 to 0.785 under mismatch (6 samples) | 0.706 to 0.815 | CI run, wake bench; extracted core |
+| Wake-up to 1 % (us) | at most 2 | 0.735 to 0.805; 0.775 to 0.785 under mismatch (6 samples) | 0.705 to 0.815 | CI run, wake bench; extracted core |
 | Supply current (mA) | at most 0.5 | 0.353 (preset released at 0.3305 us) | | CI run, supply bench, 1.2 V, 27 C; extracted core, transistor sequencer |
 | Power-down current (uA) | at most 2 (ff, 85 C) | | 0.457 to 0.502 (ff, 85 C, 1.14 and 1.26 V) | CI run, powerdown bench; extracted core |
 | Power-down current with CLK running (uA) | printed (under 2 at ff, 85 C) | | 1.70 to 1.89 (ff, 85 C), 1.46 to 1.63 of it in the sequencer | same |
@@ -69,15 +69,16 @@ it: the drawing changes those couplings, and a VDD track now runs between each s
 and its phase track (see `doc/failures.rst`). Which coupling turned the sign has not been
 probed. The function bench prints OUT - IN as `dc_offset_mv` at every point.
 
-The impulse figures at reltol 1e-4 and trtol 1 agree with references at reltol 1e-5 within
-0.018 dB, 0.092 % and 0.009 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V
-(`runs/impulse_accuracy.csv`, `make accuracy`, schematic core at commit d46486b, Sparse 1.3
-solver). On the extracted core with the KLU solver that CI now uses, they agree within 0.029 dB,
-0.30 % and 0.035 dB at the same three points (`runs/impulse_accuracy_ci.csv`,
-`make accuracy-ci`). The bench is one run whose impulse comes 2.5 us after EN, with its baseline
-from the same run. The hd3 bench reads 53.60 dBc at CI's setting and 53.57 dBc at reltol 1e-5
-(`runs/hd3_reference.csv`, `make hd3-reference`, extracted core, tt), so the HD3 miss is not the
-simulator's tolerance.
+The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the extracted core
+with the KLU solver its figures agree with references at reltol 1e-5 and trtol 1 within
+0.006 dB, 0.15 % and 0.031 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V
+(`runs/impulse_accuracy_ci.csv`, `make accuracy-ci`, which also holds trtol 1 and 2 and the
+miss of reltol 3e-5 with trtol 7). The earlier record on the schematic core with Sparse 1.3 is
+`runs/impulse_accuracy.csv` (`make accuracy`, commit d46486b). The bench is one run whose
+impulse comes 2.5 us after EN, with its baseline from the same run. The hd3 bench reads
+53.60 dBc at CI's setting and 53.57 dBc at reltol 1e-5 (`runs/hd3_reference.csv`,
+`make hd3-reference`, extracted core, tt), so the HD3 miss does not come from the simulator's
+tolerance.
 
 The magnitude response of one impulse run (tt, 1.2 V, 27 C, trapezoidal steps, the `trap_1e-14`
 run of `make tolerance-check`, schematic core of the first landing) is in `doc/response_tt.png`.
@@ -92,23 +93,25 @@ with other runs going, as ngspice's analysis time at tt.
 
 | Bench | Budget at tt on the extracted core (CPU min) | First landing (min) | This CI run (min) |
 |---|---|---|---|
-| impulse (both runs then, one run now) | 9 | 10.2 | 10.6 to 11.9 at tt, 10.6 to 12.2 over all 22 |
-| function | 3.5 | 11.2 | 7.7 to 9.0 at tt, 7.4 to 9.0 over all 13 |
-| wake (both runs then, one run now) | 3.5 | 3.6 | 4.5 to 5.0 at tt, 4.0 to 5.0 over all 18 |
-| hd3 (one period) | 5 | 11.2 | 8.5 |
-| supply | 4 | 4.2 | 8.6 |
-| powerdown (three clock states) | 1 | 0.1 | 1.3 to 1.4 at ff |
+| impulse (both runs then, one run now) | 9 | 10.2 | 7.2 to 8.1 at tt, 7.1 to 9.3 over all 22 |
+| function | 3.5 | 11.2 | 7.6 to 8.5 at tt, 7.6 to 9.0 over all 13 |
+| wake (both runs then, one run now) | 3.5 | 3.6 | 4.9 to 5.4 at tt, 4.5 to 5.4 over all 18 |
+| hd3 (one period) | 5 | 11.2 | 7.6 |
+| supply | 4 | 4.2 | 8.1 |
+| powerdown (three clock states) | 1 | 0.1 | 0.7 to 1.1 at ff |
 | noise | 1 | 0.0003 | 0.0004 |
 | stability (core alone) | 1 | not built | under 0.1 for all 12 |
 | model | 4 | not built | |
 
-The whole CI run took 3872 s (64.5 minutes) of wall clock against the 60 minutes that this
-step aims at and CI's limit of 120; the CI run of commit 18a7753 took 97 minutes and the first
-landing's 143. It ended in `SIGNOFF OPEN` on both configurations, with the planted faults caught.
-Every bench but noise and stability is over its budget. The impulse bench runs at trtol 1, because trtol 7
-misses the accuracy rule (`runs/impulse_accuracy.csv`); the supply bench keeps the sequencer's
-transistors, which cost four fifths of its run; and the extracted core carries 907 fF of wiring
-capacitance. The misses stand on the pending list as `run_time`.
+The whole CI run took 3281 s (54.7 minutes) of wall clock against the 60 minutes that this step
+aims at and CI's limit of 120, with 391 CPU minutes of ngspice analysis. The CI run of commit
+5bb9b7b took 64.5 minutes, that of commit 18a7753 97 minutes and the first landing's 143. It
+ended in `SIGNOFF OPEN` on both configurations, with the planted faults caught. The function,
+wake, hd3 and supply benches are still over their budgets. The function and hd3 benches fit a
+whole 2.56 us period of the tone after the filter has settled and run at trtol 1, the supply
+bench keeps the sequencer's transistors, which cost four fifths of its run, and the extracted
+core carries 907 fF of wiring capacitance. Those misses stand on the pending list as
+`run_time`, and `doc/failures.rst` says what was tried.
 
 ## Set-up and use
 
