@@ -146,8 +146,9 @@ Enclosure measure that could pass a broken phib
    its phase's edge. A phib that rose more than 1 ns before its phase fell would then have been
    measured against the next cycle's rise, and read as a large positive lag. The search now
    starts at the phase pulse's own rise for phib's rise and at its own fall for phib's fall, so
-   such a phib reads negative. At tt the bench reads a lead of 46.5 ps and a lag of 102.8 ps,
-   and the crossings record, run again with the new measure, reads the same figures.
+   such a phib reads negative. At tt phib falls 46.5 ps before its phase rises and rises 102.8 ps
+   after it falls, and the crossings record, run again with the new measure, reads the same
+   figures.
 
 Whole circuit
 -------------
