@@ -101,7 +101,7 @@ crossings: netlists
 accuracy: netlists
 	$(PYTHON) -m scrib.records accuracy
 
-# CI's setting against the reference alone, after a change of the core or the solver
+# the impulse bench's step settings on the extracted core with KLU, against the reference
 accuracy-ci: netlists extract
 	$(PYTHON) -m scrib.records accuracy_ci
 

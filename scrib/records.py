@@ -18,6 +18,23 @@ def summary_figures(text):
     return {match.group(1): float(match.group(2)) for match in re.finditer(r"(\w+)=([-+0-9.eE]+)", text)}
 
 
+def ci_options(source):
+    """The options line of the whole-circuit configuration, which the records vary from reltol 1e-4."""
+    options = re.search(r'^options = "(.*)"$', source, flags=re.M)
+    if not options or "reltol=1e-4" not in options.group(1):
+        raise SystemExit("signoff/scrib.toml has no options line with reltol=1e-4")
+    return options
+
+
+def waveform_figures(bench, folder):
+    """A run's figures measured by scrib/post.py from its waveform, and the count of the Icarus
+    shim's time reversals in its log, for runs from which signoff takes no figures."""
+    result = subprocess.run([sys.executable, "-m", "scrib.post", bench, str(folder)], capture_output=True, text=True)
+    log = Path(folder) / "run.log"
+    reversals = log.read_text(errors="replace").count("time reversal") if log.exists() else None
+    return printed_figures(result.stdout), reversals, result.stderr.strip()
+
+
 def variant(label, bench, deck, post=None, options=None):
     """Runs a changed copy of a bench through signoff sim at tt, 1.2 V, 27 C and returns its figures.
 
@@ -100,16 +117,13 @@ def hd3_long(periods=8):
     print(path.read_text())
 
 
-
 def hd3_reference():
     """The hd3 bench as CI runs it and at reltol 1e-5, at tt, 1.2 V, 27 C, so that the stretch row's
     miss can be split into the simulator's part and the circuit's. Each run's figures come from its
     waveform, measured by scrib/post.py, because the Icarus shim may report a time reversal at
     reltol 1e-5 (see accuracy_table)."""
     source = Path("signoff/scrib.toml").read_text()
-    options = re.search(r'^options = "(.*)"$', source, flags=re.M)
-    if not options or "reltol=1e-4" not in options.group(1):
-        raise SystemExit("signoff/scrib.toml has no options line with reltol=1e-4")
+    options = ci_options(source)
     settings = [("1e-4", options.group(1)), ("1e-5", options.group(1).replace("reltol=1e-4", "reltol=1e-5"))]
 
     def trial(setting):
@@ -119,12 +133,9 @@ def hd3_reference():
         folders = sorted(Path(f"build/signoff/record_{label}").glob("spec/hd3/*"))
         if len(folders) != 1:
             raise SystemExit(f"{label}: no run folder; see {WORK / f'{label}.log'}")
-        result = subprocess.run([sys.executable, "-m", "scrib.post", "hd3", str(folders[0])],
-                                capture_output=True, text=True)
-        found = printed_figures(result.stdout)
+        found, reversals, error = waveform_figures("hd3", folders[0])
         if "hd3_dbc" not in found:
-            raise SystemExit(f"{label}: no hd3_dbc from the waveform ({result.stderr.strip()})")
-        reversals = (folders[0] / "run.log").read_text(errors="replace").count("time reversal")
+            raise SystemExit(f"{label}: no hd3_dbc from the waveform ({error})")
         return reltol, line, found, cpu_seconds(f"build/signoff/record_{label}"), reversals
 
     with ThreadPoolExecutor(2) as pool:
@@ -142,6 +153,7 @@ def hd3_reference():
             writer.writerow([reltol, line, f"{found['hd3_dbc']:.3f}", f"{found['fundamental_mv']:.3f}",
                              "" if cpu is None else f"{cpu:.0f}", reversals])
     print(path.read_text())
+
 
 # Simulator settings tried on the impulse, function and hd3 benches at tt. Each impulse figure is the
 # difference of two runs, so the time grids of the two runs must stay alike after the impulse.
@@ -225,15 +237,13 @@ def cpu_seconds(folder):
     return None
 
 
-def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy"):
+def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy", target="accuracy"):
     """The impulse bench as CI runs it, at each (reltol, xtrtol) of ACCURACY_SETTINGS at each of
     ACCURACY_POINTS, then the table of accuracy_table(), written to runs/NAME.csv."""
     points = points or ACCURACY_POINTS
     settings = settings or ACCURACY_SETTINGS
     source = Path("signoff/scrib.toml").read_text()
-    options = re.search(r'^options = "(.*)"$', source, flags=re.M)
-    if not options or "reltol=1e-4" not in options.group(1):
-        raise SystemExit("signoff/scrib.toml has no options line with reltol=1e-4")
+    options = ci_options(source)
     deck = Path("benches/impulse.sp").read_text()
     own = re.findall(r"^set xtrtol=\d+$", deck, flags=re.M)
     if len(own) != 1:
@@ -259,7 +269,7 @@ def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy"):
              if not Path(f"build/signoff/{name}_{point[0]}_{setting[0]}_trtol{setting[1]}").is_dir()]
     with ThreadPoolExecutor(workers) as pool:
         list(pool.map(trial, cases))
-    accuracy_table(points, settings, name)
+    accuracy_table(points, settings, name, target)
 
 
 # the extracted core with KLU: CI's trtol 3 beside the trtol 1 that XSPICE sets, and the looser steps
@@ -269,10 +279,10 @@ ACCURACY_CI_SETTINGS = [("1e-4", 1), ("1e-4", 2), ("1e-4", 3), ("3e-5", 7), ("1e
 
 def accuracy_ci():
     """The settings of ACCURACY_CI_SETTINGS at the three points of ACCURACY_POINTS."""
-    accuracy(settings=ACCURACY_CI_SETTINGS, name="impulse_accuracy_ci")
+    accuracy(settings=ACCURACY_CI_SETTINGS, name="impulse_accuracy_ci", target="accuracy-ci")
 
 
-def accuracy_table(points=None, settings=None, name="impulse_accuracy"):
+def accuracy_table(points=None, settings=None, name="impulse_accuracy", target="accuracy"):
     """Figures of each accuracy run, measured by our own post script from the run's waveform, with
     each figure's distance from the last setting's run at its point.
 
@@ -287,12 +297,7 @@ def accuracy_table(points=None, settings=None, name="impulse_accuracy"):
             folders = sorted(Path(f"build/signoff/{name}_{point[0]}_{reltol}_trtol{xtrtol}").glob("spec/impulse/*"))
             found, cpu, reversals = {}, None, None
             if len(folders) == 1:
-                result = subprocess.run([sys.executable, "-m", "scrib.post", "impulse", str(folders[0])],
-                                        capture_output=True, text=True)
-                found = printed_figures(result.stdout)
-                log = folders[0] / "run.log"
-                if log.exists():
-                    reversals = log.read_text(errors="replace").count("time reversal")
+                found, reversals, _ = waveform_figures("impulse", folders[0])
                 cpu = cpu_seconds(folders[0].parent.parent.parent)
             results[(point, (reltol, xtrtol))] = (found, cpu, reversals)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
@@ -301,7 +306,6 @@ def accuracy_table(points=None, settings=None, name="impulse_accuracy"):
     path = Path(f"runs/{name}.csv")
     misses = 0
     with path.open("w", newline="") as handle:
-        target = name.replace("impulse_", "").replace("_", "-")
         handle.write(f"# generated by scrib/records.py (make {target}): impulse bench at CI's settings but reltol and xtrtol, "
                      f"whole circuit at commit {commit} with the {core} core and the {solver} solver; xtrtol 1 is what ngspice takes "
                      "in a circuit with XSPICE devices; error is the distance from the reltol 1e-5, xtrtol 1 "

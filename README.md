@@ -132,7 +132,7 @@ Other targets: `make blocks` runs the block benches at typical, `make tables` re
 and gate delay tables, `make compensate` repeats the CF search and rewrites the core's capacitors,
 `make compensate-extracted` repeats it on the extracted core, `make layout`, `make extract` and
 `make core-lvs` draw, extract and check the core, `make accuracy` records the impulse figures
-against references at reltol 1e-5 (`make accuracy-ci` at CI's setting alone), `make crossings`
+against references at reltol 1e-5 (`make accuracy-ci` on the extracted core), `make crossings`
 runs each block's bench at the crossings of the specification's ranges, `make sequencer-share`
 records the sequencer's share of a run, `make baseline-check` records the impulse at two delays
 and two tolerances, `make tolerance-check` records the impulse, function and hd3 benches at tt
