@@ -171,9 +171,9 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - Each phib low pulse encloses its phase's high pulse at both edges, with the margin before
        and after printed; the switch bench runs from the clock generator with the amplifier on
        the tap.
-     - three attempts in the failures list; the function bench reads -67.8 mV at tt on the
-       schematic and -164.5 mV at tt on the extracted core, and switch_stress stays on the
-       pending list
+     - five attempts in the failures list; the function bench reads -67.8 mV at tt on the
+       schematic and -29.3 mV at tt on the extracted core (-164.5 mV before the fifth), and
+       switch_stress stays on the pending list
    * - R21
      - A flat extraction of the core would lose the nets that the benches probe by path.
      - voids runs

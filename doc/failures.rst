@@ -459,4 +459,37 @@ Switch stress on the extracted core (open)
    from phib. Shielding ct from phi and the gate from phib would take off about 70 mV of the
    165; the rest asks for xk's charge to go elsewhere than the floating plates, or for a faster
    hold of the top plate, which adds load to the boosted gate while the switch's resistance
-   already misses its budget at one crossing. Neither is tried yet.
+   already misses its budget at one crossing. Attempt 5 below tried the faster hold only in a
+   probed copy.
+
+   Attempt 5 moved tracks rather than devices. Copies of the 1.2 us probed deck at tt, with the
+   extracted netlist edited by hand, showed each coupling's share first. Moving ct's 2.7 fF to phi
+   and the gate's 3.9 fF to phib onto VSS gave -112.4 mV; a 3 um charge device and a 0.6 um
+   midpoint PMOS together gave -103.3 mV; with both, the margin stopped at -100.0 mV, set by phib
+   100 mV below VSS. Its phase put it there through 17.1 fF between the two tracks of each pair in
+   the core's phase bus, four Metal5 tracks side by side (8.2 fF more from phi1b to phi2). A drawn
+   copy with the switch's tracks in a new order (with phi no longer beside ct, nor phib beside the
+   gate, nor the midpoint beside x) read -102.4 mV on its own, set by phib below VSS, and -32.2 mV
+   with the phase bus couplings moved onto VSS by hand as well. The drawing now does both. The
+   phase bus has a VSS track on Metal5 on each side of every phase, tied by each switch's VSS stub
+   on its way through: 1.9 and 2.1 fF remain between a phase and its complement, and each phase has
+   34 to 45 fF to VSS. In each switch every track lies beside tracks that move with it or away from
+   the rail it sits on at that edge (the order and its reasons are in layout/scrib_core.py). The
+   first such order put phi beside the tap, which coupled each phase 4.5 fF to OUT or IN; the order
+   kept has at most 1.9 fF there. Last, the x pull-down device (xmxk) went from 1.0 to 0.6 um,
+   since its channel charge at turn-off put x and xk about 50 mV below VSS in the cycles after
+   power-up, while OUT is still near VSS (-52.7 mV at ss, 1.26 V, -40 C before, -38.5 mV after).
+   With less load on the bottom plate the gate rises higher, and the switch's block bench at the
+   crossing of ss MOS, 1.14 V, -40 C and bcs passives reads 1.48 kohm at 0.8 V, from 1.565 kohm,
+   within its 1.5 kohm (make crossings). Probed copies of the kept order, with xmxk set to 0.6 um
+   in the extracted netlist, read -20.5 to -38.5 mV over the twelve corner points of the
+   switch_stress row, against -144.7 to -176.4 mV in the CI run of commit 35456cf. The function
+   bench at tt (1.2 V, 27 C) on the drawn core reads -29.3 mV, from -164.5 mV. Two causes remain.
+   The phase drivers overshoot the rails by about 20 mV at 1.2 V and 27 mV at 1.26 V: phi1 rises 22
+   mV while its driver's input rises from VSS to 0.5 V, through the channel of the PMOS that still
+   holds the line. A copy of the clock generator with drivers twice as wide read 17.7 mV instead of
+   22.6 mV alone into 70 fF, one with pre-drivers two thirds as wide 18.5 mV, so neither was kept.
+   And in the cycles after power-up, when OUT is still near VSS, phi's fall still takes the bottom
+   plate, x and xk about 40 mV below VSS at ss, 1.26 V, -40 C. A wider x hold device (xmxg at 0.6
+   um) read -54.4 to -73.5 mV, and xmxk at 0.4 um read up to 2 mV worse than at 0.6 um.
+   switch_stress stays on the pending list.
