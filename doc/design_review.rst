@@ -138,7 +138,8 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - figure missing
      - A stability bench on the core alone, preset on and phases held off, reads the peaking of
        OUT against B.
-     - core_stability in signoff/scrib_core.toml: peaking 0 to 0.28 dB and 1 dB bandwidth 89 to 149 MHz at tt, ss and ff, 1.14 and 1.26 V, -40 and 85 C, in the CI run
+     - core_stability in signoff/scrib_core.toml: peaking 0 to 0.10 dB and 1 dB bandwidth 89 to
+       148 MHz at tt, ss and ff, 1.14 and 1.26 V, -40 and 85 C, in the CI run of commit d8c577d
    * - R17
      - CI's setting read f3db 0.52 to 0.64 % away from the reltol 1e-5 references at tt, and
        reltol 1e-5 doubles the run.
@@ -151,8 +152,8 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - The per-run budgets add up to more than the CI target.
      - blocks CI
      - Recounted at about 390 CPU minutes at the budgets, and the layout fault is aimed at LVS.
-     - Each bench's CPU time and CI's wall clock in the README: the CI run of commit 35456cf took
-       391 CPU minutes of ngspice analysis and 54.7 minutes on 8 cores. The function, wake, hd3
+     - Each bench's CPU time and CI's wall clock in the README: the CI run of commit d8c577d took
+       380 CPU minutes of ngspice analysis and 54.1 minutes on 8 cores. The function, wake, hd3
        and supply benches are over their CPU budgets, and run_time stands on the pending list
    * - R19
      - With the event model in the long benches, a transistor sequencer that never releases the
@@ -172,7 +173,8 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
        and after printed; the switch bench runs from the clock generator with the amplifier on
        the tap.
      - five attempts in the failures list; the function bench reads -67.8 mV at tt on the
-       schematic and -29.3 mV at tt on the extracted core (-164.5 mV before the fifth), and
+       schematic, and -20.6 to -42.7 mV over the corner points and -29.3 mV at tt on the
+       extracted core in the CI run of commit d8c577d (-164.5 mV at tt before the fifth), and
        switch_stress stays on the pending list
    * - R21
      - A flat extraction of the core would lose the nets that the benches probe by path.

@@ -341,7 +341,9 @@ Benches over their CPU budgets (open) and CI over 60 minutes
    impulse bench 7.2 to 8.1 minutes at tt, within its 9. The function bench (7.6 to 9.0
    minutes against 3.5), wake (4.5 to 5.4 against 3.5), hd3 (7.6 against 5) and supply (8.1
    against 4) are still over their budgets, and the powerdown bench took 0.7 and 1.1 minutes at
-   ff. These stay open.
+   ff. These stay open. The CI run of commit d8c577d, with the shielded phase bus, took 3247 s
+   (54.1 minutes) with 380 CPU minutes: impulse 7.5 to 8.5 minutes at tt, function 6.6 to 7.9,
+   wake 4.5 to 5.7, hd3 7.6, supply 8.6 and powerdown 0.8 at ff, within its 1.
 
 Drawn core (scrib_core)
 -----------------------
@@ -483,13 +485,14 @@ Switch stress on the extracted core (open)
    crossing of ss MOS, 1.14 V, -40 C and bcs passives reads 1.48 kohm at 0.8 V, from 1.565 kohm,
    within its 1.5 kohm (make crossings). Probed copies of the kept order, with xmxk set to 0.6 um
    in the extracted netlist, read -20.5 to -38.5 mV over the twelve corner points of the
-   switch_stress row, against -144.7 to -176.4 mV in the CI run of commit 35456cf. The function
-   bench at tt (1.2 V, 27 C) on the drawn core reads -29.3 mV, from -164.5 mV. Two causes remain.
-   The phase drivers overshoot the rails by about 20 mV at 1.2 V and 27 mV at 1.26 V: phi1 rises 22
-   mV while its driver's input rises from VSS to 0.5 V, through the channel of the PMOS that still
-   holds the line. A copy of the clock generator with drivers twice as wide read 17.7 mV instead of
-   22.6 mV alone into 70 fF, one with pre-drivers two thirds as wide 18.5 mV, so neither was kept.
-   And in the cycles after power-up, when OUT is still near VSS, phi's fall still takes the bottom
-   plate, x and xk about 40 mV below VSS at ss, 1.26 V, -40 C. A wider x hold device (xmxg at 0.6
-   um) read -54.4 to -73.5 mV, and xmxk at 0.4 um read up to 2 mV worse than at 0.6 um.
-   switch_stress stays on the pending list.
+   switch_stress row, against -144.8 to -176.4 mV in the CI run of commit 35456cf. The CI run of
+   commit d8c577d, on the drawn core, reads -20.6 mV (ff, 1.14 V, 85 C) to -42.7 mV (ss, 1.26 V,
+   -40 C) and -29.3 mV at tt (1.2 V, 27 C), from -164.5 mV. Two causes remain. The phase drivers
+   overshoot the rails by about 20 mV at 1.2 V and 27 mV at 1.26 V: phi1 rises 22 mV while its
+   driver's input rises from VSS to 0.5 V, through the channel of the PMOS that still holds the
+   line. A copy of the clock generator with drivers twice as wide read 17.7 mV instead of 22.6 mV
+   alone into 70 fF, one with pre-drivers two thirds as wide 18.5 mV, so neither was kept. And in
+   the cycles after power-up, when OUT is still near VSS, phi's fall still takes the bottom plate,
+   x and xk about 40 mV below VSS at ss, 1.26 V, -40 C. A wider x hold device (xmxg at 0.6 um) read
+   -54.4 to -73.5 mV, and xmxk at 0.4 um read up to 2 mV worse than at 0.6 um. switch_stress stays
+   on the pending list.

@@ -32,7 +32,7 @@ simulation. Every device is an sg13_lv MOS or a cap_cmim.
 
 ## Results
 
-Every whole-circuit figure below is from the CI run, `.ci/run` on a clean clone of commit 35456cf
+Every whole-circuit figure below is from the CI run, `.ci/run` on a clean clone of commit d8c577d
 (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`. Its view is
 the extracted core: the core's amplifier, switches, capacitor array and preset switches as drawn,
 with Magic's wiring capacitance (`make extract`), and the bias, clock generator and sequencer from
@@ -43,31 +43,33 @@ are in `signoff/scrib.limits.toml`, and rows still open are in `signoff/pending`
 
 | Figure | Limit | tt | ss and ff | Run and view |
 |---|---|---|---|---|
-| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.05 to 0.30 | -0.14 to 0.32 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
-| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.982 to 1.013 | 0.974 to 1.035 | same |
-| Attenuation at 6 MHz (dB) | at least 28 | 33.61 to 33.84 | 33.20 to 34.41 | same |
-| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.082 to 0.132 | 0.041 to 0.214 | same |
-| V(A) - V(IN), V(B) - V(IN) (mV) | printed | 7.0 to 14.2 | 6.6 to 14.3 | same |
-| Gain, -3 dB, attenuation under mismatch | as above | 0.04 to 0.18 dB, 0.992 to 1.008 MHz, 33.54 to 33.75 dB | | CI run, impulse bench, 10 samples at tt; extracted core |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 33.49 (1.2 V, 27 C); 33.45 to 33.61 | 33.11 to 34.32 | CI run, function bench; extracted core |
-| Output DC offset, OUT - IN (mV) | printed | 10.4 (1.2 V, 27 C); 8.3 to 13.9 | 5.0 to 17.2 | same |
-| Switch stress margin (mV) | at least 0 | -164.5 (1.2 V, 27 C); -176.4 to -148.0 | -172.1 to -144.8 | same (missed, on the pending list) |
-| Gate-bulk maximum of boosted NMOS (V) | printed | 1.49 to 1.58 | 1.45 to 1.62 | same |
-| Wake-up to 1 % (us) | at most 2 | 0.735 to 0.805; 0.775 to 0.785 under mismatch (6 samples) | 0.705 to 0.815 | CI run, wake bench; extracted core |
-| Supply current (mA) | at most 0.5 | 0.353 (preset released at 0.3305 us) | | CI run, supply bench, 1.2 V, 27 C; extracted core, transistor sequencer |
-| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.457 to 0.502 (ff, 85 C, 1.14 and 1.26 V) | CI run, powerdown bench; extracted core |
+| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.13 to 0.38 | 0.09 to 0.44 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
+| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.995 to 1.017 | 0.981 to 1.025 | same |
+| Attenuation at 6 MHz (dB) | at least 28 | 33.53 to 33.70 | 33.21 to 33.95 | same |
+| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.036 to 0.139 | 0.054 to 0.232 | same |
+| V(A) - V(IN), V(B) - V(IN) (mV) | printed | -8.1 to 3.9 | -9.2 to 4.3 | same |
+| Gain, -3 dB, attenuation under mismatch | as above | 0.18 to 0.27 dB, 0.989 to 1.005 MHz, 33.51 to 33.76 dB | | CI run, impulse bench, 10 samples at tt; extracted core |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 33.39 (1.2 V, 27 C); 33.38 to 33.42 | 33.04 to 33.78 | CI run, function bench; extracted core |
+| Output DC offset, OUT - IN (mV) | printed | -3.8 (1.2 V, 27 C); -6.7 to 2.0 | -9.9 to 3.9 | same |
+| Switch stress margin (mV) | at least 0 | -29.3 (1.2 V, 27 C); -35.5 to -24.4 | -42.7 to -20.6 | same (missed, on the pending list) |
+| Gate-bulk maximum of boosted NMOS (V) | printed | 1.59 to 1.69 | 1.57 to 1.72 | same |
+| Wake-up to 1 % (us) | at most 2 | 0.745 to 1.055; 0.775 under mismatch (6 samples) | 0.735 to 1.075 | CI run, wake bench; extracted core |
+| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3305 us) | | CI run, supply bench, 1.2 V, 27 C; extracted core, transistor sequencer |
+| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.454 to 0.499 (ff, 85 C, 1.14 and 1.26 V) | CI run, powerdown bench; extracted core |
 | Power-down current with CLK running (uA) | printed (under 2 at ff, 85 C) | | 1.70 to 1.89 (ff, 85 C), 1.46 to 1.63 of it in the sequencer | same |
-| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 53.6 | | CI run, hd3 bench, one period; extracted core (missed, on the pending list) |
+| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 54.6 | | CI run, hd3 bench, one period; extracted core (missed, on the pending list) |
 | Output noise, estimate (uVrms) | none (stretch) | 87.6 (amplifier 63.5, kT/C 60.3) | | CI run, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
 
 The output level is set by the charge that each switch leaves on the floating nodes when it turns
 off: the channel charge of the NMOS switch and the charge that the phase edges couple through the
 device and wiring capacitances, each a step of Q/C on a node of capacitance C, plus the
 amplifier's offset from B to OUT. In the first landing's CI run on the schematic, A and B sat 13
-to 29 mV below IN and OUT 26 to 34 mV below it. On the extracted core they sit 5 to 17 mV above
-it: the drawing changes those couplings, and a VDD track now runs between each switch's far side
-and its phase track (see `doc/failures.rst`). Which coupling turned the sign has not been
-probed. The function bench prints OUT - IN as `dc_offset_mv` at every point.
+to 29 mV below IN and OUT 26 to 34 mV below it. On the extracted core of the CI run of commit
+35456cf they sat 5 to 17 mV above it: the drawing changes those couplings, and a VDD track runs
+between each switch's far side and its phase track (see `doc/failures.rst`). With the phase bus
+shielded and each switch's tracks in their new order, OUT sits between 9.9 mV below and 3.9 mV
+above IN over the corner points. Which coupling sets the sign has not been probed. The function
+bench prints OUT - IN as `dc_offset_mv` at every point.
 
 The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the extracted core
 with the KLU solver its figures agree with references at reltol 1e-5 and trtol 1 within
@@ -93,24 +95,24 @@ with other runs going, as ngspice's analysis time at tt.
 
 | Bench | Budget at tt on the extracted core (CPU min) | First landing (min) | This CI run (min) |
 |---|---|---|---|
-| impulse (both runs then, one run now) | 9 | 10.2 | 7.2 to 8.1 at tt, 7.1 to 9.3 over all 22 |
-| function | 3.5 | 11.2 | 7.6 to 8.5 at tt, 7.6 to 9.0 over all 13 |
-| wake (both runs then, one run now) | 3.5 | 3.6 | 4.9 to 5.4 at tt, 4.5 to 5.4 over all 18 |
+| impulse (both runs then, one run now) | 9 | 10.2 | 7.5 to 8.5 at tt, 7.3 to 8.5 over all 22 |
+| function | 3.5 | 11.2 | 7.0 to 7.8 at tt, 6.6 to 7.9 over all 13 |
+| wake (both runs then, one run now) | 3.5 | 3.6 | 4.5 to 4.8 at tt, 4.5 to 5.7 over all 18 |
 | hd3 (one period) | 5 | 11.2 | 7.6 |
-| supply | 4 | 4.2 | 8.1 |
-| powerdown (three clock states) | 1 | 0.1 | 0.7 to 1.1 at ff |
-| noise | 1 | 0.0003 | 0.0004 |
+| supply | 4 | 4.2 | 8.6 |
+| powerdown (three clock states) | 1 | 0.1 | 0.8 at ff |
+| noise | 1 | 0.0003 | 0.0003 |
 | stability (core alone) | 1 | not built | under 0.1 for all 12 |
 | model | 4 | not built | |
 
-The whole CI run took 3281 s (54.7 minutes) of wall clock against the 60 minutes that this step
-aims at and CI's limit of 120, with 391 CPU minutes of ngspice analysis. The CI run of commit
-5bb9b7b took 64.5 minutes, that of commit 18a7753 97 minutes and the first landing's 143. It
+The whole CI run took 3247 s (54.1 minutes) of wall clock against the 60 minutes that this step
+aims at and CI's limit of 120, with 380 CPU minutes of ngspice analysis. The CI run of commit
+35456cf took 54.7 minutes, that of 5bb9b7b 64.5, that of 18a7753 97 and the first landing's 143. It
 ended in `SIGNOFF OPEN` on both configurations, with the planted faults caught. The function,
 wake, hd3 and supply benches are still over their budgets. The function and hd3 benches fit a
 whole 2.56 us period of the tone after the filter has settled and run at trtol 1, the supply
 bench keeps the sequencer's transistors, which cost four fifths of its run, and the extracted
-core carries 907 fF of wiring capacitance. Those misses stand on the pending list as
+core carries 1009.5 fF of wiring capacitance. Those misses stand on the pending list as
 `run_time`, and `doc/failures.rst` says what was tried.
 
 ## Set-up and use
@@ -143,9 +145,12 @@ under several simulator settings, `make hd3-reference` records the hd3 bench aga
 
 The core (`scrib_core`) is drawn from the kit's PCells by `make layout`, which writes the GDS and
 the LVS netlist under `build/` and the picture `doc/scrib_core_layout.png` (drawn layout of the
-GDS from `make layout`, generated and committed). It measures 205 by 162 um. `make extract`
+GDS from `make layout`, generated and committed). It measures 205 by 165 um. The four phases
+run on Metal5 with a VSS track on that metal on each side of each, and the tracks inside each
+switch lie in an order chosen so that, at each edge, a node's neighbours move with it or away
+from the rail it sits on (the switch stress entry of `doc/failures.rst`). `make extract`
 writes the core's extracted netlist, which keeps the schematic's instances and net names
-(`xcore.xs1.g`) and adds Magic's wiring capacitance (907 fF), and `make core-lvs` compares the
+(`xcore.xs1.g`) and adds Magic's wiring capacitance (1009.5 fF), and `make core-lvs` compares the
 layout with the schematic in the kit's KLayout deck (78 devices match), because signoff's
 schematic reader refuses the isolbox.
 
@@ -160,8 +165,8 @@ layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool.
 
 | Figure | Limit | Extracted core | Run |
 |---|---|---|---|
-| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 0.28 (worst at ss) | CI run, scrib_core, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
-| 1 dB bandwidth of OUT against B (MHz) | printed | 89 to 149 | same |
+| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 0.10 (worst at ss) | CI run, scrib_core, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
+| 1 dB bandwidth of OUT against B (MHz) | printed | 89 to 148 | same |
 
 ## Layout of the repository
 
