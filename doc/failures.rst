@@ -487,9 +487,10 @@ Switch stress on the extracted core (open)
    in the extracted netlist, read -20.5 to -38.5 mV over the twelve corner points of the
    switch_stress row, against -144.8 to -176.4 mV in the CI run of commit 35456cf. The CI run of
    commit d8c577d, on the drawn core, reads -20.6 mV (ff, 1.14 V, 85 C) to -42.7 mV (ss, 1.26 V,
-   -40 C) and -29.3 mV at tt (1.2 V, 27 C), from -164.5 mV. Two causes remain. The phase drivers
-   overshoot the rails by about 20 mV at 1.2 V and 27 mV at 1.26 V: phi1 rises 22 mV while its
-   driver's input rises from VSS to 0.5 V, through the channel of the PMOS that still holds the
+   -40 C) and -29.3 mV at tt (1.2 V, 27 C), from -164.5 mV. Six mismatch samples of the function
+   bench at tt (1.2 V, 27 C), run outside CI, read -28.8 to -33.2 mV. Two causes remain. The phase
+   drivers overshoot the rails by about 20 mV at 1.2 V and 27 mV at 1.26 V: phi1 rises 22 mV while
+   its driver's input rises from VSS to 0.5 V, through the channel of the PMOS that still holds the
    line. A copy of the clock generator with drivers twice as wide read 17.7 mV instead of 22.6 mV
    alone into 70 fF, one with pre-drivers two thirds as wide 18.5 mV, so neither was kept. And in
    the cycles after power-up, when OUT is still near VSS, phi's fall still takes the bottom plate,
