@@ -29,12 +29,10 @@ def bsw(subckt):
     # each side and the phases. The phase edge on a track beside the far side put a signal-dependent
     # charge on the floating node each cycle and took 6 % off the gain.
     # Each track lies beside tracks that move with it or away from the rail it sits on at that
-    # edge: phib falls at turn-on beside x, which is high, phi rises beside the gate, which is low,
-    # and the midpoint lies between phi and the tap, so phi's fall pulls it away from VDD just
-    # before phib lifts it. With phi's track beside the top plate's, phib's beside the gate's and
-    # the midpoint's beside x's, phi lifted the top plate over VDD at turn-on, phib pushed the gate
-    # below VSS, and the midpoint kicked x above VDD and below VSS at its two edges. With phi
-    # beside the tap, each phase coupled 4.5 fF to OUT or IN, against at most 1.9 fF in this order.
+    # edge, so that no coupling pushes a node past a rail (switch stress, doc/failures.rst):
+    # phib falls at turn-on beside x, which is high, phi rises beside the gate, which is low, and
+    # phi's fall pulls the midpoint away from VDD just before phib lifts it. The phases stay off
+    # the tap, which is OUT or IN.
     nets = ["a", "vss", "phib", "x", "xk", "cb", "ct", "g", "phi", "mid", "tap", "vdd", "b"]
     block = Block("scrib_bsw", nets)
     block.ptap("vss")
@@ -350,11 +348,13 @@ def core(subckts):
     # the supplies with the bias between them, then the signals with an empty track or two between
     # them (None), A and B furthest away. With the four phases side by side, a phase's edge put
     # 17 fF of coupling onto its complement and pushed it 100 mV outside the rails.
-    order = [SHIELD, "phi1", SHIELD, "phi1b", SHIELD, "phi2", SHIELD, "phi2b", SHIELD, "vss", "vbn", "vdd", "en", "preset", None, None,
+    order = [SHIELD, "phi1", SHIELD, "phi1b", SHIELD, "phi2", SHIELD, "phi2b", SHIELD,
+             "vss", "vbn", "vdd", "en", "preset", None, None,
              "in", None, None, "r1", None, None, "out", None, None, "r2", None, None, None, "a", None, None, None, "b"]
     cell = gdstk.Cell("scrib_core")
-    tracks = {net: round(0.35 + kit.PITCH * index, 3) for index, net in enumerate(order) if net and net != SHIELD}
-    shields = [round(0.35 + kit.PITCH * index, 3) for index, net in enumerate(order) if net == SHIELD]
+    heights = [(net, round(0.35 + kit.PITCH * index, 3)) for index, net in enumerate(order)]
+    tracks = {net: y for net, y in heights if net and net != SHIELD}
+    shields = [y for net, y in heights if net == SHIELD]
     channel_top = 0.35 + kit.PITCH * len(order)
     reach = {net: [] for net in tracks}
     rising = []

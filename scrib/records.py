@@ -302,7 +302,7 @@ def accuracy_table(points=None, settings=None, name="impulse_accuracy", target="
             results[(point, (reltol, xtrtol))] = (found, cpu, reversals)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     core = "extracted" if "extracted = " in Path("signoff/scrib.toml").read_text() else "schematic"
-    solver = "KLU" if re.search(r'^options = ".*\bklu\b', Path("signoff/scrib.toml").read_text(), flags=re.M) else "Sparse 1.3"
+    solver = "KLU" if re.search(r"\bklu\b", ci_options(Path("signoff/scrib.toml").read_text()).group(1)) else "Sparse 1.3"
     path = Path(f"runs/{name}.csv")
     misses = 0
     with path.open("w", newline="") as handle:
