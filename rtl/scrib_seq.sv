@@ -1,8 +1,8 @@
 // Power-up sequencer of the SCRIB filter. EN low clears every flop at once and closes the clock
-// gate, so a running CLK draws nothing in power-down. A rising EN passes two synchroniser flops,
-// the first raising bias_en and the second giving clk_en. A 5-bit counter then holds the preset
-// for 32 CLK cycles after bias_en, releases it on a rising CLK edge (the start of phase 1) and
-// closes the clock gate again.
+// gate, so a running CLK draws nothing in power-down. A rising EN raises bias_en on the first
+// CLK edge, and a 5-bit counter then starts the phases (clk_en) 16 cycles later, once the
+// amplifier has brought OUT up, and releases the preset 32 cycles after bias_en on a rising CLK
+// edge (the start of phase 1), which closes the clock gate again.
 module scrib_seq (
   input  logic clk,
   input  logic en,
@@ -13,8 +13,8 @@ module scrib_seq (
 
   logic gated_clk;
   logic en_meta;
-  logic en_sync;
   logic [4:0] count;
+  logic phases_on;
   logic released;
 
   // clock gate
@@ -23,14 +23,13 @@ module scrib_seq (
   sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(en & ~released));
 
   // synchroniser
+  // The counter's low bit is the second stage: while the count is cleared, en_meta decides only
+  // count[0], and every later decision reads count.
   always_ff @(posedge gated_clk or negedge en) begin
-    if (!en) begin
+    if (!en)
       en_meta <= 1'b0;
-      en_sync <= 1'b0;
-    end else begin
+    else
       en_meta <= 1'b1;
-      en_sync <= en_meta;
-    end
   end
 
   // preset counter
@@ -47,8 +46,19 @@ module scrib_seq (
     end
   end
 
+  // phase enable
+  // OUT needs up to 80 ns after EN to reach 0.5 V, and three of the switches take their bootstrap
+  // charge from it, so the phases start at count 15 (160 ns after bias_en) and still run for 16
+  // cycles before the release.
+  always_ff @(posedge gated_clk or negedge en) begin
+    if (!en)
+      phases_on <= 1'b0;
+    else
+      phases_on <= phases_on | (count == 5'd15);
+  end
+
   assign bias_en = en_meta;
-  assign clk_en = en_sync;
+  assign clk_en = phases_on;
   assign preset = ~released;
 
 endmodule

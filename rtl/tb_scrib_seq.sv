@@ -15,6 +15,7 @@ module tb_scrib_seq;
 
   int failures = 0;
   int edge_count = 0;
+  int bias_en_edge = -1;
   int clk_en_edge = -1;
   int preset_edge = -1;
   int clk_en_rises = 0;
@@ -37,9 +38,14 @@ module tb_scrib_seq;
 
   // edge bookkeeping
   always @(posedge clk) edge_count++;
+  always @(posedge bias_en) bias_en_edge = edge_count;
   always @(posedge clk_en) begin
     clk_en_edge = edge_count;
     clk_en_rises++;
+    if (clk !== 1'b1) begin
+      failures++;
+      $display("FAIL %0t: clk_en rose while clk is low", $time);
+    end
   end
   always @(negedge preset) begin
     preset_edge = edge_count;
@@ -94,19 +100,22 @@ module tb_scrib_seq;
     @(posedge clk);
     #(offset);
     start_edge = edge_count;
+    bias_en_edge = -1;
     clk_en_edge = -1;
     preset_edge = -1;
     en = 1'b1;
     repeat (45) @(posedge clk);
     #1;
     check(clk_en === 1'b1 && bias_en === 1'b1 && preset === 1'b0, $sformatf("%s: run outputs", where));
-    check(clk_en_edge - start_edge == 2,
+    check(bias_en_edge - start_edge == 1,
+          $sformatf("%s: bias_en after %0d edges", where, bias_en_edge - start_edge));
+    check(clk_en_edge - start_edge == 17,
           $sformatf("%s: clk_en after %0d edges", where, clk_en_edge - start_edge));
     check(preset_edge - start_edge == 33,
           $sformatf("%s: preset released on edge %0d after EN", where, preset_edge - start_edge));
   endtask
 
-  // EN high for less than a period or two, which must leave the preset on
+  // EN high for less than a period or two, which must leave the phases off and the preset on
   task automatic pulse(input real offset, input real width, input string where);
     @(posedge clk);
     #(offset);
@@ -118,13 +127,12 @@ module tb_scrib_seq;
     repeat (3) @(posedge clk);
     #1 check_powerdown({where, ", clocked"});
     check(preset_falls == 0, $sformatf("%s: preset released", where));
-    if (width < PERIOD)
-      check(clk_en_rises == 0, $sformatf("%s: clk_en rose", where));
+    check(clk_en_rises == 0, $sformatf("%s: clk_en rose", where));
   endtask
 
   // watchdog
   // A fault that keeps clk_en low would leave the waits for it hanging, so the run stops at 100 us
-  // (the whole sequence takes 42.3 us).
+  // (the whole sequence takes 41.8 us).
   initial begin
     #100000;
     failures++;
@@ -176,7 +184,7 @@ module tb_scrib_seq;
     foreach (offsets[index]) begin
       @(posedge clk);
       #1 en = 1'b1;
-      wait (clk_en === 1'b1);
+      wait (bias_en === 1'b1);
       repeat (index % 32) @(posedge clk);
       fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, %0d cycles into the count",
                                      offsets[index], index % 32));
@@ -194,8 +202,8 @@ module tb_scrib_seq;
     fall(1.0, "EN low after the sweeps");
     @(posedge clk);
     en = 1'b1;
-    wait (clk_en === 1'b1);
-    repeat (30) @(posedge clk);
+    wait (bias_en === 1'b1);
+    repeat (31) @(posedge clk);
     #(PERIOD - 0.05);
     check(preset === 1'b1 && clk_en === 1'b1, "preset held up to the release edge");
     en = 1'b0;

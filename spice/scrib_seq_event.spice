@@ -14,18 +14,18 @@
 * rises at least the setup time before that edge.
 *                                 ss       tt       ff
 .param en_setup           = {seq_pick(262.5p,   212.5p,  162.5p)}
-.param bias_en_rise_edge  = {seq_pick(185.4p,   150.5p,  119.4p)}
-.param bias_en_rise_delay = {seq_pick(568.3p,   420.4p,  317.8p)}
-.param bias_en_fall_edge  = {seq_pick(126.2p,   104.1p,  95.1p)}
-.param bias_en_fall_delay = {seq_pick(373.8p,   276.7p,  216.8p)}
-.param clk_en_rise_edge   = {seq_pick(53.3p,    44.3p,   37.7p)}
-.param clk_en_rise_delay  = {seq_pick(507.5p,   370.8p,  279.0p)}
-.param clk_en_fall_edge   = {seq_pick(45.3p,    38.2p,   34.2p)}
-.param clk_en_fall_delay  = {seq_pick(326.7p,   239.0p,  184.2p)}
-.param preset_rise_edge   = {seq_pick(51.8p,    45.2p,   38.5p)}
-.param preset_rise_delay  = {seq_pick(394.4p,   289.1p,  223.3p)}
-.param preset_fall_edge   = {seq_pick(49.9p,    42.0p,   36.6p)}
-.param preset_fall_delay  = {seq_pick(583.6p,   425.5p,  319.9p)}
+.param bias_en_rise_edge  = {seq_pick(132.9p,   109.8p,  87.1p)}
+.param bias_en_rise_delay = {seq_pick(543.9p,   400.5p,  302.4p)}
+.param bias_en_fall_edge  = {seq_pick(90.8p,    75.0p,   68.9p)}
+.param bias_en_fall_delay = {seq_pick(354.7p,   261.3p,  203.6p)}
+.param clk_en_rise_edge   = {seq_pick(64.9p,    55.6p,   45.4p)}
+.param clk_en_rise_delay  = {seq_pick(515.9p,   377.3p,  284.1p)}
+.param clk_en_fall_edge   = {seq_pick(56.8p,    46.4p,   42.7p)}
+.param clk_en_fall_delay  = {seq_pick(335.0p,   245.4p,  189.9p)}
+.param preset_rise_edge   = {seq_pick(52.4p,    45.7p,   39.9p)}
+.param preset_rise_delay  = {seq_pick(394.9p,   289.4p,  223.5p)}
+.param preset_fall_edge   = {seq_pick(50.4p,    40.7p,   36.9p)}
+.param preset_fall_delay  = {seq_pick(584.0p,   425.2p,  320.2p)}
 
 * input bridges at half the supply
 * The rising EN is held back by the setup time, because the kit's cell models have none and

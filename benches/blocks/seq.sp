@@ -34,14 +34,17 @@ let half = supply/2
 
 * wake timing, taken after the mid-count reset
 let ten = -1
+let tphases = -1
 let tpre = -1
 meas tran ten when v(en)=$&half rise=2
+meas tran tphases when v(clk_en)=$&half rise=1
 meas tran tpre when v(preset)=$&half fall=1
 
 * edges at the output buffer inputs, for the event model's bridges
 * Rising bias_en and clk_en and the falling preset are taken on the wake after the mid-count reset
 * and timed from the CLK edge that launched them, which is a whole number of periods after the
-* first running edge. The others are taken on the last EN fall and timed from it.
+* first running edge. The others are taken on the last EN fall and timed from it. The first wake
+* ends before the phases start, so clk_en rises and falls only once.
 let lo = 0.1*supply
 let hi = 0.9*supply
 let clk_first = -1
@@ -72,12 +75,12 @@ meas tran bias_rise_mid when v(xdut.bias_en_logic)=$&half rise=2
 meas tran bias_fall_hi when v(xdut.bias_en_logic)=$&hi fall=2
 meas tran bias_fall_lo when v(xdut.bias_en_logic)=$&lo fall=2
 meas tran bias_fall_mid when v(xdut.bias_en_logic)=$&half fall=2
-meas tran clk_en_rise_lo when v(xdut.clk_en_logic)=$&lo rise=2
-meas tran clk_en_rise_hi when v(xdut.clk_en_logic)=$&hi rise=2
-meas tran clk_en_rise_mid when v(xdut.clk_en_logic)=$&half rise=2
-meas tran clk_en_fall_hi when v(xdut.clk_en_logic)=$&hi fall=2
-meas tran clk_en_fall_lo when v(xdut.clk_en_logic)=$&lo fall=2
-meas tran clk_en_fall_mid when v(xdut.clk_en_logic)=$&half fall=2
+meas tran clk_en_rise_lo when v(xdut.clk_en_logic)=$&lo rise=1
+meas tran clk_en_rise_hi when v(xdut.clk_en_logic)=$&hi rise=1
+meas tran clk_en_rise_mid when v(xdut.clk_en_logic)=$&half rise=1
+meas tran clk_en_fall_hi when v(xdut.clk_en_logic)=$&hi fall=1
+meas tran clk_en_fall_lo when v(xdut.clk_en_logic)=$&lo fall=1
+meas tran clk_en_fall_mid when v(xdut.clk_en_logic)=$&half fall=1
 meas tran preset_fall_hi when v(xdut.preset_logic)=$&hi fall=1
 meas tran preset_fall_lo when v(xdut.preset_logic)=$&lo fall=1
 meas tran preset_fall_mid when v(xdut.preset_logic)=$&half fall=1
@@ -120,16 +123,20 @@ meas tran irun avg i(vdd) from=570n to=650n
 let high = 0.9*supply
 let low = 0.1*supply
 let ok = 1
-if ten < 0 | tpre < 0
-  echo "error: an enable or preset edge was not found"
+if ten < 0 | tphases < 0 | tpre < 0
+  echo "error: an enable, clk_en or preset edge was not found"
   let ok = 0
 end
 if pd_bias > low | pd_clk_en > low | pd_preset < high | off_bias > low | off_clk_en > low
   echo "error: power-down outputs are wrong"
   let ok = 0
 end
-if count_clk_en < high | count_preset < high | run_bias < high | run_clk_en < high | run_preset > low
+if count_preset < high | run_bias < high | run_clk_en < high | run_preset > low
   echo "error: wake outputs are wrong"
+  let ok = 0
+end
+if count_clk_en > low
+  echo "error: the phases started before count 15"
   let ok = 0
 end
 if ok = 1
@@ -137,6 +144,10 @@ if ok = 1
   let preset_release_cycles = (tpre - ten)/10n
   echo "preset_release_ns = $&preset_release_ns"
   echo "preset_release_cycles = $&preset_release_cycles"
+  let phases_start_cycles = (tphases - ten)/10n
+  let phases_with_preset_cycles = (tpre - tphases)/10n
+  echo "phases_start_cycles = $&phases_start_cycles"
+  echo "phases_with_preset_cycles = $&phases_with_preset_cycles"
 end
 if edges_found = 0
   echo "error: an output buffer input edge was not found"

@@ -43,7 +43,7 @@ meas tran end_bias_max max v(ev_bias_en) from=662n to=700n
 meas tran end_clk_en_max max v(ev_clk_en) from=662n to=700n
 meas tran end_preset_min min v(ev_preset) from=662n to=700n
 
-* edges of both, on the wake after the mid-count reset
+* edges of both, on the wake after the mid-count reset, the only one that starts the phases
 let ten = -1
 let bias_rise = -1
 let ev_bias_rise = -1
@@ -60,8 +60,8 @@ let ev_preset_rise = -1
 meas tran ten when v(en)=$&half rise=2
 meas tran bias_rise when v(bias_en)=$&half rise=2
 meas tran ev_bias_rise when v(ev_bias_en)=$&half rise=2
-meas tran clk_en_rise when v(clk_en)=$&half rise=2
-meas tran ev_clk_en_rise when v(ev_clk_en)=$&half rise=2
+meas tran clk_en_rise when v(clk_en)=$&half rise=1
+meas tran ev_clk_en_rise when v(ev_clk_en)=$&half rise=1
 meas tran release when v(preset)=$&half fall=1
 meas tran ev_release when v(ev_preset)=$&half fall=1
 meas tran bias_fall when v(bias_en)=$&half td=600n fall=1
