@@ -39,27 +39,47 @@ class Block:
         track = self.tracks[net]
         if layer == "metal2":
             self.drawn.append((x, net, "n" if y < track else "p"))
-        kit.wire(self.cell, layer, x, y, x, track)
-        kit.via(self.cell, "metal2" if layer == "metal2" else "metal3", x, track, along="x")
+        if layer == "metal3":
+            # on the tracks' own metal, so only to the first track on its side
+            nearest = min(self.tracks.values()) if y < track else max(self.tracks.values())
+            if track != nearest:
+                raise ValueError(f"{self.cell.name}: a Metal3 stub of {net} would cross other tracks")
+            kit.via(self.cell, "metal2", x, y)
+            # the Metal2 landing alone would miss the metal's area rule (M2.d)
+            kit.rect(self.cell, "metal2", x - kit.WIRE / 2, y - 0.36, x + kit.WIRE / 2, y + 0.36)
+            kit.wire(self.cell, layer, x, y, x, track)
+        else:
+            kit.wire(self.cell, layer, x, y, x, track)
+            kit.via(self.cell, "metal2" if layer == "metal2" else "metal3", x, track, along="x")
         self.stubs[net].append(x)
+
+    def opening(self, net, pitch=kit.PITCH + 0.1):
+        """A port on Metal4 across both rows at the current end of the block, so that a net can
+        leave beside its own devices rather than at the right end."""
+        x = round(max(self.x.values()) + pitch, 3)
+        self._port(net, x)
+        self.x["n"] = self.x["p"] = round(x + pitch, 3)
+        return x
+
+    def _port(self, net, x):
+        kit.via(self.cell, "metal3", x, self.tracks[net], along="y")
+        kit.rect(self.cell, "metal4", x - 0.105, self.tracks[net] - 0.345, x + 0.105, self.tracks[net] + 0.345)
+        self.stubs[net].append(x)
+        self.ports[net] = (x, self.tracks[net])
+        kit.label(self.cell, "metal3", net, x, self.tracks[net])
 
     def finish(self, ports, pitch=kit.PITCH + 0.1):
         """Draw the tracks and open each port on Metal4 at the right end of the channel."""
         right = max(self.x.values())
         for net in ports:
             right += pitch
-            x = round(right, 3)
-            kit.via(self.cell, "metal3", x, self.tracks[net], along="y")
-            kit.rect(self.cell, "metal4", x - 0.105, self.tracks[net] - 0.345, x + 0.105, self.tracks[net] + 0.345)
-            self.stubs[net].append(x)
-            self.ports[net] = (x, self.tracks[net])
-            kit.label(self.cell, "metal3", net, x, self.tracks[net])
+            self._port(net, round(right, 3))
         for net, xs in self.stubs.items():
             if xs:
                 kit.wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net])
 
                 # inner nets are named too, so that every extraction keeps the schematic's names
-                if net not in ports:
+                if net not in self.ports:
                     kit.text(self.cell, "metal3", net, min(xs), self.tracks[net])
         for group in self.wells:
             x0, y0, x1, y1, _ = group
@@ -68,7 +88,7 @@ class Block:
 
     # devices
 
-    def mos(self, instance, body_ok=True, at=None):
+    def mos(self, instance, body_ok=True, at=None, metal3=()):
         drain, gate, source, body = instance.nodes
         kind = "n" if "nmos" in instance.model else "p"
         ng = int(instance.params.get("ng", "1"))
@@ -106,7 +126,8 @@ class Block:
             x, y = place((strip_x0 + strip_x1) / 2, finger / 2)
             kit.via(self.cell, "metal1", x, y)
             kit.rect(self.cell, "metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
-            self.stub(source if index % 2 == 0 else drain, x, y)
+            net = source if index % 2 == 0 else drain
+            self.stub(net, x, y, layer="metal3" if net in metal3 else "metal2")
         if at is None:
             self.x[kind] = round(x0 + pad_x1 + GAP, 2)
         if kind == "p" and body_ok:

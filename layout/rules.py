@@ -52,13 +52,18 @@ def sample_points(region, dbu):
 
 
 def tie_distance(layout, cell):
-    """Largest distance in um from any N+ active outside an NWell to a p+ tie outside an NWell."""
+    """Largest distance in um from any N+ active outside an NWell to a p+ tie on the substrate.
+
+    A p+ strip on nBuLay ties an isolated p-well (the isolbox) to its own net, not the
+    substrate, so it is no tie here.
+    """
     dbu = layout.dbu
     active = flat_region(layout, cell, (1, 0))
     psd = flat_region(layout, cell, (14, 0))
     nwell = flat_region(layout, cell, (31, 0))
+    buried = flat_region(layout, cell, (32, 0))
     nplus = active - psd - nwell
-    ties = (active & psd) - nwell
+    ties = (active & psd) - nwell - buried
     if nplus.is_empty():
         return 0.0
     if ties.is_empty():

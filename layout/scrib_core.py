@@ -15,6 +15,7 @@ OUT = Path("build/gds/scrib_core.gds")
 SCHEMATIC = Path("build/lvs/scrib_core.spice")
 PHASES = ("phi1", "phi1b", "phi2", "phi2b")
 SHIELD = "shield"   # a VSS track on the phases' metal
+GUARD = "guard"     # a VSS track on the signals' metal
 
 
 def instances(subckt):
@@ -36,7 +37,11 @@ def bsw(subckt):
     nets = ["a", "vss", "phib", "x", "xk", "cb", "ct", "g", "phi", "mid", "tap", "vdd", "b"]
     block = Block("scrib_bsw", nets)
     block.ptap("vss")
-    for name in ["xmsw", "xmin", "xmbot", "xmxg", "xmxk", "xmxc", "xmdl"]:
+    # The main switch's near side rises on Metal3, away from the far side's Metal2 stub, which
+    # otherwise doubles the coupling between the two sides (0.51 against 0.23 fF in Magic's
+    # extraction of the switch alone).
+    block.mos(devices["xmsw"], metal3=["a"])
+    for name in ["xmin", "xmbot", "xmxg", "xmxk", "xmxc", "xmdl"]:
         block.mos(devices[name])
     block.ptap("vss")
     block.isolated(devices["xmdu"], devices["xiso"])
@@ -126,17 +131,32 @@ def amp(subckt):
 
 def preset(subckt):
     devices = instances(subckt)
-    block = Block("scrib_core_preset", ["vss", "preset", "a", "in", "b", "preset_b", "vdd"])
+    # A's gate, B's gate and the IN side each keep to their own stretch of the block, and A and
+    # B leave beside their own devices, so that no stub of one of them crosses a track of another
+    # and their tracks never run side by side. The tees and the controls run the whole length.
+    nets = ["vss", "hold", "a", "b", "preset", "a_tee", "b_tee", "preset_b", "in", "vdd"]
+    block = Block("scrib_core_preset", nets)
     block.ptap("vss")
-    for name in ["xpre_an", "xpre_bn", "xpre_in"]:
+    for node in ["a", "b"]:
+        block.opening(node)
+        for name in [f"xpre_{node}n", f"xpre_{node}h"]:
+            block.mos(devices[name])
+        block.mos(devices[f"xpre_{node}p"])
+        block.ntap("vdd")
+
+    # IN side and inverters, NMOS first, past every PMOS stub drawn so far
+    block.x["n"] = max(block.x.values())
+    block.ptap("vss")
+    for name in ["xpre_ain", "xpre_bin"]:
         block.mos(devices[name])
     block.ptap("vss")
-    block.x["p"] = block.x["n"]
-    block.ntap("vdd")
-    for name in ["xpre_ap", "xpre_bp", "xpre_ip"]:
+    for name in ["xpre_in", "xpre_hn"]:
+        block.mos(devices[name])
+    block.ptap("vss")
+    for name in ["xpre_aip", "xpre_bip", "xpre_ip", "xpre_hp"]:
         block.mos(devices[name])
     block.ntap("vdd")
-    return block.finish(["vss", "preset", "a", "in", "b", "vdd"])
+    return block.finish(["vss", "preset", "in", "vdd"])
 
 
 def units(subckt):
@@ -150,14 +170,16 @@ def arrangement(parts, columns, rows):
     C1 fills the two outer rows at each end, CB the rows beside the middle one, and CR1, CR2 and
     C2 sit in the middle row. Each group is point-symmetric about the centre (CB nearly so, with
     nine units), so its centroid is the array's, and its units touch, so that bridges on their
-    own plates join them and only one wire a group leaves the array.
+    own plates join them and only one wire a group leaves the array. The slot of CB above CR1
+    holds a dummy, because R1 must not see B on both sides.
     """
     middle = rows // 2
     centre = columns // 2
     plan = {}
     c1_slots = [(column, row) for row in (0, 1, rows - 2, rows - 1) for column in range(columns)]
-    cb_slots = [(column, middle - 1) for column in range(columns - 1)] + [(column, middle + 1) for column in range(1, columns)]
-    single = {"xcr1": (centre - 1, middle), "xcr2": (centre, middle), "xc2": (centre - 2, middle)}
+    cb_slots = [(column, middle - 1) for column in range(columns - 1)]
+    cb_slots += [(column, middle + 1) for column in range(1, columns) if column != centre - 1]
+    single = {"xcr1": (centre - 1, middle), "xcr2": (centre, middle), "xc2": (centre + 1, middle)}
     for name, slots in (("xc1", c1_slots), ("xcb", cb_slots)):
         count = len(parts[name][1])
         if count > len(slots):
@@ -172,6 +194,7 @@ def arrangement(parts, columns, rows):
 
 
 SIGNALS = ["a", "b", "r1", "r2", "out"]
+GUARDED = ["r1"]
 
 
 class Cell:
@@ -260,9 +283,11 @@ def capacitors(subckt):
 
     def room(kind, net, choice):
         x = line_x(kind, slots[choice[0]], choice[1])
-        clear = all(abs(x - other_x) >= 0.6 for _, other_x, _ in ports)
+        space = 1.2 if net in GUARDED else 0.6
+        clear = all(abs(x - other_x) >= (1.2 if other in GUARDED else space) for other, other_x, _ in ports)
         return clear, min([abs(x - other_x) for other, other_x, _ in ports if other != net] or [1e9]), -choice[1]
 
+    guards = []
     for kind, net, candidates in sorted(wanted, key=lambda w: (len(w[2]), w[1])):
         choices = [(slot, shift) for slot in sorted(candidates) for shift in range(4) if fits(kind, slots[slot], shift)]
         if not choices:
@@ -280,6 +305,16 @@ def capacitors(subckt):
         kit.via(cell, "metal4", x, start_y)
         kit.wire(cell, "metal4", x, start_y, x, floor)
         ports.append((net, x, floor))
+        if net in GUARDED:
+            guards.append((x, start_y))
+
+    # VSS lines beside R1's line, which otherwise passes B's and A's for the depth of the array
+    for x, top in guards:
+        for side in (-0.6, 0.6):
+            if any(abs(x + side - other_x) < 0.6 for _, other_x, _ in ports):
+                raise ValueError(f"no room for a guard line beside the line at {x}")
+            kit.wire(cell, "metal4", x + side, top, x + side, floor)
+            ports.append(("vss", round(x + side, 3), floor))
     for net, x, y in ports:
         kit.text(cell, "metal4", net, x, y)
 
@@ -348,13 +383,16 @@ def core(subckts):
     # the supplies with the bias between them, then the signals with an empty track or two between
     # them (None), A and B furthest away. With the four phases side by side, a phase's edge put
     # 17 fF of coupling onto its complement and pushed it 100 mV outside the rails.
+    # A VSS track on the signals' metal lies between IN and R1 below and A and B above, because
+    # any coupling from IN or R1 to A or B bypasses the filter and sets a floor in its stopband.
     order = [SHIELD, "phi1", SHIELD, "phi1b", SHIELD, "phi2", SHIELD, "phi2b", SHIELD,
              "vss", "vbn", "vdd", "en", "preset", None, None,
-             "in", None, None, "r1", None, None, "out", None, None, "r2", None, None, None, "a", None, None, None, "b"]
+             "in", None, None, "r1", None, GUARD, None, "out", None, None, "r2", None, None, None, "a", None, None, None, "b"]
     cell = gdstk.Cell("scrib_core")
     heights = [(net, round(0.35 + kit.PITCH * index, 3)) for index, net in enumerate(order)]
-    tracks = {net: y for net, y in heights if net and net != SHIELD}
+    tracks = {net: y for net, y in heights if net and net not in (SHIELD, GUARD)}
     shields = [y for net, y in heights if net == SHIELD]
+    guard = [y for net, y in heights if net == GUARD][0]
     channel_top = 0.35 + kit.PITCH * len(order)
     reach = {net: [] for net in tracks}
     rising = []
@@ -382,16 +420,19 @@ def core(subckts):
             kit.wire(cell, "metal4", gx, gy, gx, tracks[net])
             kit.via(cell, "metal4" if net in PHASES else "metal3", gx, tracks[net], along="x")
             if net == "vss" and below:
-                # each switch's VSS stub rises through the phase shields and ties them on its way
+                # each VSS stub from below rises through the phase shields and ties them on its
+                # way, and goes on to the guard track
                 for y_shield in shields:
                     kit.via(cell, "metal4", gx, y_shield, along="x")
+                kit.wire(cell, "metal4", gx, tracks[net], gx, guard)
+                kit.via(cell, "metal3", gx, guard, along="x")
             reach[net].append(gx)
         return offset + bx1 + 2.0, y + by1
 
-    x = 0.0
+    # the preset block leaves IN at its right end, next to the input switch, so that IN's track stays short
+    x = place(presets, 0.0, True, {net: net for net in presets.ports})[0]
     for name in ["xs1", "xs2", "xs3", "xs4"]:
         x = place(switch, x, True, dict(zip(subckts["scrib_bsw"].ports, devices[name].nodes)))[0]
-    place(presets, x, True, {net: net for net in presets.ports})
 
     # the amplifier sits on the array and comes down beside it
     array_top = place(caps, 0.0, False, {net: net for net, _, _ in caps.ports})[1]
@@ -399,6 +440,8 @@ def core(subckts):
 
     for y_shield in shields:
         kit.wire(cell, "metal5", min(reach["vss"]), y_shield, max(reach["vss"]), y_shield)
+    signals = [x for net in SIGNALS + ["in"] for x in reach[net]]
+    kit.wire(cell, "metal3", min(signals + reach["vss"]), guard, max(signals + reach["vss"]), guard)
     for net, xs in reach.items():
         layer = "metal5" if net in PHASES else "metal3"
         # a net with one stub still gets a track long enough for the metal's area rule

@@ -247,8 +247,19 @@ def pair_capacitance(subckt, first, second):
                if instance.model == "C" and set(instance.nodes) == {first, second})
 
 
+def schematic_compensated():
+    """The capacitors that the first step chose, from its record, so that the second step starts
+    from them however often it is run, and never takes the wiring off twice."""
+    rows = [row for row in csv.DictReader(line for line in RECORD.read_text().splitlines() if not line.startswith("#"))
+            if row["chosen"] == "yes"]
+    if len(rows) != 1:
+        raise SystemExit(f"{RECORD} holds {len(rows)} chosen rows, need one")
+    return {name: float(rows[0][f"{name}_ff"]) * 1e-15 for name in ("cr1", "cr2", "c2", "cb", "c1")}
+
+
 def extracted():
-    """Second step, on the drawn core: C = C_now - k * (P_extracted - P_schematic).
+    """Second step, on the drawn core: C = C_schematic - k * (P_extracted - P_schematic), from the
+    capacitors that the first step chose.
 
     The node parasitics of the extracted core less the schematic's (its wire estimates
     included) are the wiring that the drawing adds. The wiring between A and OUT is part of C1
@@ -257,7 +268,8 @@ def extracted():
     1 MHz is written into the core. Each trial goes into runs/compensation_extracted.csv.
     """
     extracted_text = EXTRACTED.read_text()
-    now, unit_side = array_capacitors(netlist.read(CORE)["scrib_core"])
+    _, unit_side = array_capacitors(netlist.read(CORE)["scrib_core"])
+    now = schematic_compensated()
     schematic = measured_parasitics(None, WORK / "parasitics_schematic")
     drawn = measured_parasitics(extracted_text, WORK / "parasitics_extracted")
     a_out = pair_capacitance(netlist.read(EXTRACTED)["scrib_core"], "a", "out")
