@@ -5,12 +5,15 @@ SIGNOFF ?= signoff
 CONFIG = signoff/scrib.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share layout core-lvs extract clean
+.PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long \
+	hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share mismatch-corners \
+	input-range wake-plot layout layout-picture core-lvs extract couplings model-parameters model-sweep model-duty \
+	model-hd3 flow clean
 
 all: netlists extract
 
 deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 # sequencer to standard cells, its event model, and the stress probes of the function bench
 netlists: build/scrib_seq.spice build/scrib_seq_cosim.vvp build/scrib_event.spice benches/stress.inc
@@ -46,6 +49,11 @@ response: deps netlists extract
 	$(SIGNOFF) sim $(CONFIG) impulse $(TYPICAL) --out build/signoff/response
 	$(PYTHON) -m scrib.plot build/signoff/response/spec/impulse/tt_temp_27.0_vdd_1.2 build/response_tt.png
 
+# the wake-up waveform of the datasheet (generated, committed)
+wake-plot: deps netlists extract
+	$(SIGNOFF) sim $(CONFIG) wake $(TYPICAL) --out build/signoff/wake_plot
+	$(PYTHON) -m scrib.plot wake build/signoff/wake_plot/spec/wake/tt_temp_27.0_vdd_1.2 doc/wake_tt.png
+
 test: deps netlists logic-test
 	$(PYTHON) -m pytest -q tests
 
@@ -64,8 +72,8 @@ signoff: netlists extract
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches at typical, while designing
-BLOCK_BENCHES = amp bias bsw clkgen seq seq_event seq_setup
-blocks: netlists
+BLOCK_BENCHES = amp bias bsw clkgen preset seq seq_event seq_setup
+blocks: netlists extract
 	for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench $(TYPICAL) --out build/signoff/blocks_$$bench || exit 1; \
 	done
@@ -95,7 +103,7 @@ baseline-check: netlists
 tolerance-check: netlists
 	$(PYTHON) -m scrib.records tolerance
 
-crossings: netlists
+crossings: netlists extract
 	$(PYTHON) -m scrib.records crossings
 
 accuracy: netlists
@@ -108,10 +116,21 @@ accuracy-ci: netlists extract
 sequencer-share: netlists
 	$(PYTHON) -m scrib.records sequencer_share
 
-# drawn core: GDS and LVS netlist under build/, the picture in doc/ (generated, committed)
+# ten mismatch samples of the impulse bench at ff 1.14 V 85 C and ss 1.26 V -40 C
+mismatch-corners: netlists extract
+	$(PYTHON) -m scrib.records mismatch_corners
+
+# range of IN over which OUT follows B, at tt, ss and ff
+input-range: netlists extract
+	$(PYTHON) -m scrib.records input_range
+
+# drawn core: GDS and LVS netlist under build/
 KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m layout.scrib_core
+
+# the picture of the drawn core in doc/ (generated, committed)
+layout-picture: layout
 	$(PYTHON) -m layout.picture build/gds/scrib_core.gds doc/scrib_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
 
 # LVS of the core by the kit's KLayout deck, while signoff refuses the isolbox
@@ -122,6 +141,29 @@ core-lvs: layout
 extract: layout
 	$(PYTHON) -m layout.extract
 
+# couplings among IN, R1, R2, A, B and OUT in the extraction; IN and R1 to A and B must stay under 0.5 fF
+couplings:
+	$(PYTHON) -m layout.couplings
+
+# real-number model
+# The model bench at tt, ss and ff gives runs/model_parameters_CORNER.csv, which the
+# other records read.
+model-parameters: netlists extract
+	$(PYTHON) -m scrib.model_records parameters
+
+model-sweep:
+	$(PYTHON) -m scrib.model_records sweep
+
+model-duty:
+	$(PYTHON) -m scrib.model_records duty
+
+model-hd3:
+	$(PYTHON) -m scrib.model_records hd3
+
+# sequencer flow
+# The kit's OpenROAD flow on scrib_seq, with its work under build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
