@@ -82,6 +82,8 @@ def impulse_figures(response, sample_rate, amplitude, ring_window=(2e-6, 3e-6), 
         "gain_10k_db": gain_10k,
         "f3db_mhz": f3db(h, sample_rate) / 1e6,
         "atten_6m_db": gain_10k - gain_db(h, 6e6, sample_rate),
+        "atten_20m_db": gain_10k - gain_db(h, 20e6, sample_rate),
+        "atten_40m_db": gain_10k - gain_db(h, 40e6, sample_rate),
         "ring_pct": 100 * np.max(np.abs(tail)) / peak,
     }
 

@@ -128,12 +128,22 @@ def impulse(folder):
     emit(figures)
 
 
-def function(folder, tones=(390.625e3, 6e6), window=(1.2e-6, 3.76e-6)):
+TONE = 390.625e3
+
+
+def fit_window(record, start, periods=1):
+    """Ends of phase 1 over whole periods of the tone from start, which the record must cover."""
+    stop = start + periods / TONE
+    ends = phase1_ends(record, start=start)
+    ends = ends[ends <= stop + 1e-12]
+    if ends.size < 256 * periods - 6:
+        raise MeasurementError(f"fit window holds {ends.size} samples, need {256 * periods}")
+    return ends
+
+
+def function(folder, tones=(TONE, 6e6), start=1.2e-6):
     record = read_record(folder / "function.txt", ["phi1", "out", "in"])
-    ends = phase1_ends(record, start=window[0])
-    ends = ends[ends <= window[1]]
-    if ends.size < 250:
-        raise MeasurementError(f"fit window holds {ends.size} samples, need 256")
+    ends = fit_window(record, start)
     level, amplitudes = measure.sine_fit(ends, sampled(record, "out", ends), tones)
     input_level, _ = measure.sine_fit(ends, sampled(record, "in", ends), tones)
     emit({"rejection_db": 20 * math.log10(amplitudes[0] / amplitudes[1]),
@@ -141,14 +151,10 @@ def function(folder, tones=(390.625e3, 6e6), window=(1.2e-6, 3.76e-6)):
           "dc_offset_mv": 1e3 * (level - input_level)})
 
 
-def hd3(folder, tone=390.625e3, periods=1):
-    window = (1.6e-6, 1.6e-6 + periods * 2.56e-6)
+def hd3(folder, periods=1, start=1.6e-6):
     record = read_record(folder / "hd3.txt", ["phi1", "out"])
-    ends = phase1_ends(record, start=window[0])
-    ends = ends[ends <= window[1]]
-    if ends.size < 256 * periods - 6:
-        raise MeasurementError(f"fit window holds {ends.size} samples, need {256 * periods}")
-    _, amplitudes = measure.sine_fit(ends, sampled(record, "out", ends), [tone, 2 * tone, 3 * tone])
+    ends = fit_window(record, start, periods)
+    _, amplitudes = measure.sine_fit(ends, sampled(record, "out", ends), [TONE, 2 * TONE, 3 * TONE])
     emit({"hd3_dbc": 20 * math.log10(amplitudes[0] / amplitudes[2]), "fundamental_mv": 1e3 * amplitudes[0]})
 
 
@@ -179,6 +185,37 @@ def wake(folder):
         raise MeasurementError(f"held and rest outputs differ by only {step * 1e3:.2f} mV")
     settled = measure.settle_time(held_ends, output, final, 0.01 * abs(step), start=enable[0], hold=0.5e-6)
     emit({"settle_us": settled * 1e6, "step_mv": step * 1e3})
+
+
+def input_range(folder, band=0.01, ramp=(1.5e-6, 4.5e-6, 10.5e-6)):
+    """Range of IN over which OUT follows B within band of their offset at the common mode.
+
+    IN falls from the common mode from ramp[0] to ramp[1] and rises from ramp[1] to ramp[2]. A
+    side that never leaves the band prints the end of its ramp and a limited flag of 0."""
+    record = read_record(folder / "input_range.txt", ["phi1", "out", "in", "b"])
+    ends = phase1_ends(record)
+    if ends[-1] < ramp[2] - 20e-9:
+        raise MeasurementError(f"record ends at {ends[-1] * 1e6:.2f} us, before the ramp's end")
+    out, node_b, level = (sampled(record, name, ends) for name in ("out", "b", "in"))
+    settled = (ends > ramp[0] - 0.3e-6) & (ends <= ramp[0])
+    if np.count_nonzero(settled) < 20:
+        raise MeasurementError("no settled window before the ramp")
+    deviation = out - node_b - np.mean((out - node_b)[settled])
+
+    def edge(keep):
+        inside = np.abs(deviation[keep]) <= band
+        levels = level[keep]
+        if inside.all():
+            return levels[-1], 0
+        first = int(np.argmin(inside))
+        if first == 0:
+            raise MeasurementError("OUT leaves the band as soon as the ramp starts")
+        return levels[first - 1], 1
+
+    low, low_limited = edge((ends > ramp[0]) & (ends <= ramp[1]))
+    high, high_limited = edge((ends > ramp[1]) & (ends <= ramp[2]) & (level >= 0.6))
+    emit({"in_low_v": low, "in_high_v": high, "low_limited": low_limited, "high_limited": high_limited,
+          "offset_mv": 1e3 * np.mean((out - node_b)[settled])})
 
 
 def core_capacitors(path="spice/scrib_core.spice"):
@@ -221,7 +258,8 @@ def noise(folder):
     emit({"output_uvrms": total * 1e6, "ktc_uvrms": math.sqrt(sampled_power) * 1e6})
 
 
-BENCHES = {"impulse": impulse, "function": function, "hd3": hd3, "wake": wake, "noise": noise}
+BENCHES = {"impulse": impulse, "function": function, "hd3": hd3, "wake": wake, "noise": noise,
+           "input_range": input_range}
 
 
 def main(argv):

@@ -1,5 +1,5 @@
 """Longer records run by hand (make hd3-long, hd3-reference, baseline-check, tolerance-check,
-crossings, accuracy, accuracy-ci, sequencer-share), written under runs/."""
+crossings, accuracy, accuracy-ci, sequencer-share, mismatch-corners, input-range), written under runs/."""
 
 import csv
 import re
@@ -35,15 +35,21 @@ def waveform_figures(bench, folder):
     return printed_figures(result.stdout), reversals, result.stderr.strip()
 
 
-def variant(label, bench, deck, post=None, options=None):
-    """Runs a changed copy of a bench through signoff sim at tt, 1.2 V, 27 C and returns its figures.
+def variant(label, bench, deck=None, post=None, options=None, point=("tt", 1.2, 27), samples=0, jobs=1,
+            schematic=False):
+    """Runs a changed copy of a bench through signoff sim at one point (corner, vdd, temp) and
+    returns the figures of its summary lines; the run folder is build/signoff/record_LABEL.
 
-    options replaces the simulator options of the configuration."""
+    deck replaces the bench's deck, post its post script and options the simulator options of the
+    configuration. schematic runs the core's schematic in place of its extraction."""
     WORK.mkdir(parents=True, exist_ok=True)
-    deck_path = WORK / f"{label}.sp"
-    deck_path.write_text(deck)
     config = Path("signoff/scrib.toml").read_text()
-    config = re.sub(rf'deck = "benches/{bench}.sp"', f'deck = "{deck_path}"', config)
+    if deck is not None:
+        deck_path = WORK / f"{label}.sp"
+        deck_path.write_text(deck)
+        config, count = re.subn(rf'deck = "benches/{bench}.sp"', f'deck = "{deck_path}"', config)
+        if count != 1:
+            raise SystemExit(f"signoff/scrib.toml has no single deck line for {bench}")
     if post:
         config = config.replace(f'post = "python3 -m scrib.post {bench}"', f'post = "{post}"')
     if options:
@@ -54,8 +60,11 @@ def variant(label, bench, deck, post=None, options=None):
         config = re.sub(r"^minutes = \d+$", "minutes = 240", config, flags=re.M)
     config_path = Path("build") / f"record_{label}.toml"
     config_path.write_text(config)
-    command = ["signoff", "sim", str(config_path), bench, "--corner", "tt", "--samples", "0",
-               "--at", "vdd=1.2", "--at", "temp=27", "-j", "1", "--out", f"build/signoff/record_{label}"]
+    corner, vdd, temp = point
+    command = ["signoff", "sim", str(config_path), bench, "--corner", corner, "--samples", str(samples),
+               "--at", f"vdd={vdd}", "--at", f"temp={temp}", "-j", str(jobs), "--out", f"build/signoff/record_{label}"]
+    if schematic:
+        command.append("--schematic")
     result = subprocess.run(command, capture_output=True, text=True)
     (WORK / f"{label}.log").write_text(result.stdout + result.stderr)
     return summary_figures(result.stdout)
@@ -237,39 +246,29 @@ def cpu_seconds(folder):
     return None
 
 
-def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy", target="accuracy"):
+def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy", target="accuracy", schematic=True):
     """The impulse bench as CI runs it, at each (reltol, xtrtol) of ACCURACY_SETTINGS at each of
-    ACCURACY_POINTS, then the table of accuracy_table(), written to runs/NAME.csv."""
+    ACCURACY_POINTS, then the table of accuracy_table(), written to runs/NAME.csv. The record of
+    make accuracy is the schematic core's, and that of make accuracy-ci the extracted core's."""
     points = points or ACCURACY_POINTS
     settings = settings or ACCURACY_SETTINGS
-    source = Path("signoff/scrib.toml").read_text()
-    options = ci_options(source)
+    options = ci_options(Path("signoff/scrib.toml").read_text())
     deck = Path("benches/impulse.sp").read_text()
     own = re.findall(r"^set xtrtol=\d+$", deck, flags=re.M)
     if len(own) != 1:
         raise SystemExit("benches/impulse.sp must set xtrtol exactly once")
 
     def trial(case):
-        (corner, vdd, temp), (reltol, xtrtol) = case
-        label = f"{name}_{corner}_{reltol}_trtol{xtrtol}"
-        deck_path = Path("build") / f"{label}.sp"
-        deck_path.write_text(deck.replace(own[0], f"set xtrtol={xtrtol}"))
-        config = source.replace(options.group(0), f'options = "{options.group(1).replace("reltol=1e-4", f"reltol={reltol}")}"')
-        config = config.replace('deck = "benches/impulse.sp"', f'deck = "{deck_path}"')
-        config = re.sub(r"^minutes = \d+$", "minutes = 240", config, flags=re.M)
-        config_path = Path("build") / f"{label}.toml"
-        config_path.write_text(config)
-        command = ["signoff", "sim", str(config_path), "impulse", "--corner", corner, "--samples", "0",
-                   "--at", f"vdd={vdd}", "--at", f"temp={temp}", "-j", "1", "--out", f"build/signoff/{label}"]
-        result = subprocess.run(command, capture_output=True, text=True)
-        WORK.mkdir(parents=True, exist_ok=True)
-        (WORK / f"{label}.log").write_text(result.stdout + result.stderr)
+        point, (reltol, xtrtol) = case
+        variant(f"{name}_{point[0]}_{reltol}_trtol{xtrtol}", "impulse", deck.replace(own[0], f"set xtrtol={xtrtol}"),
+                options=options.group(1).replace("reltol=1e-4", f"reltol={reltol}"), point=point,
+                schematic=schematic)
 
     cases = [(point, setting) for point in points for setting in settings
-             if not Path(f"build/signoff/{name}_{point[0]}_{setting[0]}_trtol{setting[1]}").is_dir()]
+             if not Path(f"build/signoff/record_{name}_{point[0]}_{setting[0]}_trtol{setting[1]}").is_dir()]
     with ThreadPoolExecutor(workers) as pool:
         list(pool.map(trial, cases))
-    accuracy_table(points, settings, name, target)
+    accuracy_table(points, settings, name, target, "schematic" if schematic else "extracted")
 
 
 # the extracted core with KLU: CI's trtol 3 beside the trtol 1 that XSPICE sets, and the looser steps
@@ -279,10 +278,10 @@ ACCURACY_CI_SETTINGS = [("1e-4", 1), ("1e-4", 2), ("1e-4", 3), ("3e-5", 7), ("1e
 
 def accuracy_ci():
     """The settings of ACCURACY_CI_SETTINGS at the three points of ACCURACY_POINTS."""
-    accuracy(settings=ACCURACY_CI_SETTINGS, name="impulse_accuracy_ci", target="accuracy-ci")
+    accuracy(settings=ACCURACY_CI_SETTINGS, name="impulse_accuracy_ci", target="accuracy-ci", schematic=False)
 
 
-def accuracy_table(points=None, settings=None, name="impulse_accuracy", target="accuracy"):
+def accuracy_table(points=None, settings=None, name="impulse_accuracy", target="accuracy", core="schematic"):
     """Figures of each accuracy run, measured by our own post script from the run's waveform, with
     each figure's distance from the last setting's run at its point.
 
@@ -294,14 +293,13 @@ def accuracy_table(points=None, settings=None, name="impulse_accuracy", target="
     results = {}
     for point in points:
         for reltol, xtrtol in settings:
-            folders = sorted(Path(f"build/signoff/{name}_{point[0]}_{reltol}_trtol{xtrtol}").glob("spec/impulse/*"))
+            folders = sorted(Path(f"build/signoff/record_{name}_{point[0]}_{reltol}_trtol{xtrtol}").glob("spec/impulse/*"))
             found, cpu, reversals = {}, None, None
             if len(folders) == 1:
                 found, reversals, _ = waveform_figures("impulse", folders[0])
                 cpu = cpu_seconds(folders[0].parent.parent.parent)
             results[(point, (reltol, xtrtol))] = (found, cpu, reversals)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    core = "extracted" if "extracted = " in Path("signoff/scrib.toml").read_text() else "schematic"
     solver = "KLU" if re.search(r"\bklu\b", ci_options(Path("signoff/scrib.toml").read_text()).group(1)) else "Sparse 1.3"
     path = Path(f"runs/{name}.csv")
     misses = 0
@@ -431,7 +429,7 @@ SHARE_FIXTURES = [("transistor", "benches/fixture.inc", 7), ("event", "benches/f
                   ("event", "benches/fixture_event.inc", 7), ("sources", "build/records/fixture_sources_only.inc", 7)]
 STATIC_SEQUENCER = """.subckt scrib_seq_static clk en bias_en clk_en preset vdd vss
 vbias_en bias_en vss pwl(0 0 30.42n 0 30.52n {vdd})
-vclk_en clk_en vss pwl(0 0 40.38n 0 40.46n {vdd})
+vclk_en clk_en vss pwl(0 0 190.38n 0 190.46n {vdd})
 vpreset preset vss pwl(0 0 10n {vdd} 350.50n {vdd} 350.58n 0)
 .ends
 """
@@ -499,7 +497,89 @@ rusage time
     print(path.read_text())
 
 
+# Mismatch at the two points with the least gain margin in the CI run of commit d8c577d
+MISMATCH_POINTS = [("ff", 1.14, 85), ("ss", 1.26, -40)]
+MISMATCH_FIGURES = ["gain_10k_db", "f3db_mhz", "atten_6m_db", "ring_pct"]
+# (figure, lowest, highest) of the specification's rows on the impulse bench
+IMPULSE_LIMITS = [("gain_10k_db", -0.5, 0.5), ("f3db_mhz", 0.92, 1.08), ("atten_6m_db", 28, None), ("ring_pct", None, 1)]
+
+
+def sample_figures(folder):
+    """Figures of each mismatch sample of one signoff run, from the post log of its sample folder."""
+    found = {}
+    for log in sorted(Path(folder).glob("spec/*/*_sample_*/post.log")):
+        sample = int(log.parent.name.rsplit("_", 1)[1])
+        found[sample] = printed_figures(log.read_text())
+    return found
+
+
+def mismatch_corners(samples=10, jobs=4):
+    """Ten fixed-seed mismatch samples of the impulse bench at each of MISMATCH_POINTS, each held to
+    the specification's rows, written to runs/mismatch_corners.csv."""
+    labels = {point: f"mismatch_{point[0]}_{point[1]}_{point[2]}" for point in MISMATCH_POINTS}
+    with ThreadPoolExecutor(len(MISMATCH_POINTS)) as pool:
+        list(pool.map(lambda point: variant(labels[point], "impulse", point=point, samples=samples, jobs=jobs),
+                      MISMATCH_POINTS))
+    rows = []
+    for point, label in labels.items():
+        found = sample_figures(f"build/signoff/record_{label}")
+        if len(found) != samples:
+            raise SystemExit(f"{label}: {len(found)} of {samples} samples gave figures; see {WORK / f'{label}.log'}")
+        for sample, figures in sorted(found.items()):
+            missing = [name for name in MISMATCH_FIGURES if name not in figures]
+            if missing:
+                raise SystemExit(f"{label} sample {sample} lacks {missing}")
+            verdict = "met" if all((low is None or figures[name] >= low) and (high is None or figures[name] <= high)
+                                   for name, low, high in IMPULSE_LIMITS) else "miss"
+            rows.append(list(point) + [sample] + [f"{figures[name]:.4f}" for name in MISMATCH_FIGURES] + [verdict])
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    path = Path("runs/mismatch_corners.csv")
+    with path.open("w", newline="") as handle:
+        handle.write("# generated by scrib/records.py (make mismatch-corners): impulse bench with fixed-seed mismatch "
+                     f"samples, whole circuit at commit {commit} with the extracted core, at CI's options\n")
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "vdd", "temp", "sample"] + MISMATCH_FIGURES + ["verdict"])
+        writer.writerows(rows)
+    print(path.read_text())
+
+
+# input range at the corners, each at its own supply and temperature
+RANGE_POINTS = [("tt", 1.2, 27), ("ss", 1.14, -40), ("ff", 1.26, 85)]
+RANGE_FIGURES = ["in_low_v", "in_high_v", "low_limited", "high_limited", "offset_mv"]
+
+
+def input_range():
+    """Range of IN over which OUT follows B within 10 mV, from a slow ramp of IN on the running
+    filter (benches/records/input_range.sp), written to runs/input_range.csv."""
+    deck = Path("benches/records/input_range.sp").read_text()
+
+    def trial(point):
+        label = f"input_range_{point[0]}"
+        # the wake bench's entry carries the deck, since it has the same fixture and time limit
+        found = variant(label, "wake", deck, post="python3 -m scrib.post input_range", point=point)
+        missing = [name for name in RANGE_FIGURES if name not in found]
+        if missing:
+            raise SystemExit(f"{label} lacks {missing}; see {WORK / f'{label}.log'}")
+        return point, found
+
+    with ThreadPoolExecutor(len(RANGE_POINTS)) as pool:
+        results = list(pool.map(trial, RANGE_POINTS))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    path = Path("runs/input_range.csv")
+    with path.open("w", newline="") as handle:
+        handle.write("# generated by scrib/records.py (make input-range): IN ramped from 0.6 to 0.2 V and up to 1.0 V at "
+                     f"0.13 V/us on the running filter, whole circuit at commit {commit} with the extracted core; "
+                     "in_low_v and in_high_v bound the IN over which OUT - B stays within 10 mV of its value at "
+                     "0.6 V, and a limited flag of 0 means the ramp ended first\n")
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "vdd", "temp"] + RANGE_FIGURES)
+        for point, found in results:
+            writer.writerow(list(point) + [f"{found[name]:.4g}" for name in RANGE_FIGURES])
+    print(path.read_text())
+
+
 if __name__ == "__main__":
     {"baseline": baseline, "hd3_long": hd3_long, "hd3_reference": hd3_reference, "tolerance": tolerance,
      "crossings": crossings, "accuracy": accuracy, "accuracy_ci": accuracy_ci, "accuracy_table": accuracy_table,
-     "sequencer_share": sequencer_share}[sys.argv[1]]()
+     "sequencer_share": sequencer_share, "mismatch_corners": mismatch_corners,
+     "input_range": input_range}[sys.argv[1]]()

@@ -30,6 +30,15 @@ def test_impulse_figures_of_the_solved_biquad():
     assert figures["ring_pct"] < 1
 
 
+def test_stopband_figures_follow_the_transfer_function():
+    caps = design.Capacitors(cr1=50e-15, cr2=50e-15, c1=1101e-15, c2=0.0, cb=500e-15)
+    figures = measure.impulse_figures(0.2 * biquad(length=3000), FS, 0.2)
+    reference, high, higher = np.abs(design.transfer(caps, [10e3, 20e6, 40e6]))
+    assert figures["atten_20m_db"] == pytest.approx(20 * math.log10(reference / high), abs=0.01)
+    assert figures["atten_40m_db"] == pytest.approx(20 * math.log10(reference / higher), abs=0.01)
+    assert figures["atten_40m_db"] > figures["atten_20m_db"] > figures["atten_6m_db"]
+
+
 def test_factor_of_two_in_amplitude_is_seen():
     figures = measure.impulse_figures(0.4 * biquad(), FS, 0.2)
     assert figures["gain_10k_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
@@ -260,3 +269,46 @@ def test_post_without_a_run_folder_fails(monkeypatch, tmp_path):
     assert post.main(["post", "impulse"]) == 2
     assert post.main(["post", "impulse", str(tmp_path / "absent")]) == 2
     assert post.main(["post", "impulse", str(tmp_path)]) == 1
+
+
+def input_range_record(path, low_clip, high_clip, stop=10.5e-6):
+    period = 1e-8
+    time = np.arange(0, stop, period / 20)
+    within = np.mod(time, period) / period
+    phi1 = 1.2 * np.clip(np.minimum(within - 0.02, 0.48 - within) / 0.01, 0, 1)
+    source = np.interp(time, [0, 1.5e-6, 4.5e-6, 10.5e-6], [0.6, 0.6, 0.2, 1.0])
+    out = np.clip(source, low_clip, high_clip) - 0.005
+    rows = "\n".join(f"{a:.12e} {b:.6e} {c:.9e} {d:.9e} {d:.9e}" for a, b, c, d in zip(time, phi1, out, source))
+    (path / "input_range.txt").write_text("time v(phi1) v(out) v(in) v(b)\n" + rows + "\n")
+
+
+def printed(function, folder):
+    import contextlib
+    import io
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        function(folder)
+    return {name: float(value) for name, value in (line.split(" = ") for line in buffer.getvalue().splitlines())}
+
+
+def test_input_range_finds_both_clipping_levels(tmp_path):
+    input_range_record(tmp_path, 0.3, 0.9)
+    figures = printed(post.input_range, tmp_path)
+    assert figures["in_low_v"] == pytest.approx(0.29, abs=0.003)
+    assert figures["in_high_v"] == pytest.approx(0.91, abs=0.003)
+    assert figures["low_limited"] == 1 and figures["high_limited"] == 1
+    assert figures["offset_mv"] == pytest.approx(-5, abs=0.01)
+
+
+def test_input_range_without_clipping_reports_the_ramp_ends(tmp_path):
+    input_range_record(tmp_path, 0.0, 1.2)
+    figures = printed(post.input_range, tmp_path)
+    assert figures["in_low_v"] == pytest.approx(0.2, abs=0.003)
+    assert figures["in_high_v"] == pytest.approx(1.0, abs=0.003)
+    assert figures["low_limited"] == 0 and figures["high_limited"] == 0
+
+
+def test_truncated_input_range_record_fails(tmp_path):
+    input_range_record(tmp_path, 0.3, 0.9, stop=9e-6)
+    with pytest.raises(MeasurementError):
+        post.input_range(tmp_path)

@@ -17,16 +17,26 @@ renable ensrc clk_en 1k
 
 xdut clk clk_en phi1 phi1b phi2 phi2b vdd vss scrib_clkgen
 
-* loads
-* each phase drives two bootstrapped switches of about 15 fF input each, plus 5 fF of wire
-cl1 phi1 0 35f
-cl1b phi1b 0 35f
-cl2 phi2 0 35f
-cl2b phi2b 0 35f
+* load: the extracted core
+* The phases drive the drawn core itself, its phase bus, switches and bootstraps as extracted, so
+* make extract must run first. The core and its bias have a supply of their own, so i(vdd) is the
+* clock generator's current alone.
+.include $ROOT/build/extracted/scrib_core.spice
+vdd_core vdd_core 0 {vdd}
+iref vdd_core ibias 10u
+vin in_src 0 0.6
+rin in_src in 1k
+xbias ibias vdd_core vbn vdd_core vss scrib_bias
+xcore in out phi1 phi1b phi2 phi2b vdd_core vdd_core vbn vdd_core vss scrib_core
+cload out 0 1p
+
+* The core has no operating point at some corners, so the run starts from zero with its
+* floating nodes at the common mode, long before the first measure.
+.ic v(xcore.a)=0.6 v(xcore.b)=0.6 v(xcore.r1)=0.6 v(xcore.r2)=0.6
 
 .control
 save v(phi1) v(phi1b) v(phi2) v(phi2b) v(vdd) i(vdd)
-tran 5p 430n
+tran 5p 430n 0 5p uic
 
 let supply = mean(v(vdd))
 let half = supply/2
@@ -103,8 +113,10 @@ meas tran w22 trig v(phi2) val=$&half rise=2 from=356n targ v(phi2) val=$&half f
 meas tran w23 trig v(phi2) val=$&half rise=3 from=356n targ v(phi2) val=$&half fall=3 from=356n
 
 * overlap, the larger of the two phases where both are high
+* from 100 ns on, after the start from zero
 let both = (v(phi1) + v(phi2) - abs(v(phi1) - v(phi2)))/2
-let overlap_mv = vecmax(both)*1e3
+meas tran overlap_max max both from=100n
+let overlap_mv = overlap_max*1e3
 
 * figures
 * a measure that missed its event keeps -1, and then its figure is not printed
