@@ -2,8 +2,8 @@
 .subckt scrib_amp in out en vbn vdd vss
 
 * enable inverter
-xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum size, drives two gates
-xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum size
+xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2:1 for equal edges, drives two gates
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ switches only at EN
 
 * tail
 xtail tail vbn vss vss sg13_lv_nmos w=88u l=1u ng=22 as=16p ad=15p ps=98u pd=90u  $ 22 fingers of the bias diode for 220 uA, wide for a low VDSAT (table: L 1, VGS 0.33, 2.4 uA/um)

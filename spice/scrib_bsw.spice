@@ -3,7 +3,8 @@
 
 * main switch
 xmsw a g b vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-* 1.2 kohm at a 0.8 V at ss cold against 1.5, wider only adds tap charge
+* 1.48 kohm at a 0.8 V at ss, 1.14 V, -40 C with bcs passives (make crossings) against 1.5,
+* wider only adds tap charge
 
 * bootstrap capacitor
 xcboot ct cb cap_cmim w=7.5u l=7.5u
@@ -26,11 +27,10 @@ xmtop g x ct ct sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd
 xmxg x g cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * keeps x on the bottom plate while the gate is high, leakage only
 xmxk xk phi cb vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* pulls x down at the phase edge, must beat xmxp; at 1.0 um its channel charge at turn-off put x
-* and xk 50 mV below VSS while OUT is still near VSS after power-up, 0.4 um is no better;
-* its smaller junction on the bottom plate also lifts the gate, 1.48 kohm at the ss bcs crossing
+* pulls x down at the phase edge and must beat xmxp; narrow, because its channel charge at
+* turn-off pushes x and xk below VSS, and its junction on the bottom plate takes from the gate rise
 xmxc x vdd xk vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wider than xmxk to keep the series pull-down fast, and 0.6 um read 8 mV worse at ss cold
+* wider than xmxk to keep the series pull-down fast
 xmxp x g vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.075p ad=0.075p ps=1.12u pd=1.12u
 * minimum width so the pull-down wins at turn-on
 
