@@ -32,7 +32,8 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - tests/test_design.py: 0.897 MHz from the seeds and 1.000 MHz within 0.2 % from the solved
        values.
    * - R3
-     - The gate-bulk voltage of the boosted NMOS devices reaches IN + VDD, about 1.9 V.
+     - The gate-bulk voltage of the boosted NMOS devices reaches IN + VDD, about 1.9 V by hand
+       (1.57 to 1.72 V over the corner points in the CI run of commit d8c577d).
      - costs work
      - The stress figure counts every terminal pair of every switch device except the
        gate-bulk voltage of a conducting NMOS with a boosted gate, which is printed on its own.
@@ -182,3 +183,107 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - The extraction keeps the schematic's hierarchy and net names, with A, B, R1 and R2
        labelled in the GDS.
      - every whole-circuit bench of the CI run probes xdut.xcore.a, b and the switches' nets on the extracted core
+
+Review of the drawn core
+------------------------
+
+The drawn core was then read as netlists, layout and waveforms, run from a fresh clone and run
+under held-out conditions, and a fresh reader worked cases through the last step of the plan (the
+model, the logic bench and flow, and the datasheet). Figures in the last column name their run
+and view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The extraction held 5.5 fF from IN to B, 6.1 fF from IN to A and 1.6 fF from R1 to B,
+       which put a zero near 12 MHz and a floor at -42 dB from 20 to 50 MHz into the response.
+     - stopband floor
+     - IN and R1 are shielded from A and B, and the preset switches are split so that no
+       conducting strip of IN faces A or B. Every coupling from IN or R1 to A or B is below
+       0.5 fF, and the capacitors were compensated again on the new extraction.
+     - ``make couplings`` (IN to A 0.002 fF, IN to B 0.013 fF, R1 to A 0.35 fF, R1 to B 0.25 fF);
+       atten_20m_db and atten_40m_db printed by the impulse bench at every point.
+   * - R23
+     - clk_en followed bias_en by one clock, so three switches that take their bootstrap charge
+       from OUT ran for 6 to 8 cycles with OUT near VSS.
+     - costs stress margin
+     - clk_en is a registered output set at count 15, 160 ns after bias_en, which leaves 16
+       preset cycles with the phases running.
+     - rtl/tb_scrib_seq.sv and the logic bench; function bench on the drawn core of commit
+       697f1eb with only the sequencer changed: stress margin -29.3 to -25.2 mV at tt, 1.2 V,
+       27 C and -42.7 to -32.8 mV at ss, 1.26 V, -40 C; switch_stress stays pending.
+   * - R24
+     - The preset gates read 10.9 kohm at tt and 74.8 kohm at ss, -40 C, 1.14 V, not the
+       5 kohm of their comment, and C1 dragged A from 0.70 to 0.92 V as OUT came up.
+     - wake budget on a false figure
+     - Two transmission gates in series for each node, with the tee held at VSS while running,
+       4.1 kohm at ss, -40 C, 1.14 V.
+     - preset block bench (benches/blocks/preset.sp) at tt and ss; wake rows at every point.
+   * - R25
+     - The clock generator's bench loaded each phase with 35 fF, while the extracted phase bus
+       alone holds 38 to 50 fF before the switches' gates.
+     - edges over budget
+     - The bench now drives the extracted core itself. The drivers keep their size, because
+       larger ones push the phases further past the rails.
+     - clkgen block bench: edges at most 110 ps at tt and 131 ps at ss, 1.14 V, -40 C, 92 ps at
+       ff, 1.26 V, 85 C (100 ps budget, clkgen_edges on the pending list).
+   * - R26
+     - The LU.b measure counted the p+ strip inside each isolbox as a substrate tie, and the rule
+       tests covered 4 of 11 wide-metal cases.
+     - check passes a broken layout
+     - Ties on nBuLay no longer count. Each rule has a breaking case, a keeping case and a run
+       just short of its threshold.
+     - tests/test_rules.py.
+   * - R27
+     - The 10 kHz gain read 0.443 dB at ff, 1.14 V, 85 C against 0.5 dB, with mismatch run
+       only at tt.
+     - costs margin
+     - Ten mismatch samples at ff, 1.14 V, 85 C and at ss, 1.26 V, -40 C, recorded.
+     - ``make mismatch-corners`` (runs/mismatch_corners.csv).
+   * - R28
+     - With IN's common mode at 0.4 or 0.8 V, OUT clipped at VSS once B fell below about 0.3 V
+       and flattened at 1.06 V at ss, -40 C, 1.14 V.
+     - datasheet gap
+     - The input range is measured and given in the datasheet.
+     - ``make input-range`` (runs/input_range.csv).
+   * - R29
+     - A slip in a block or capacitor that the model reads moves model and transistors together,
+       so the model row could not catch it.
+     - fault not catchable
+     - The model's block runs read the drawn subcircuits of the extracted core, and the planted
+       fault is a wiring slip (xs3 on phase 2) built through ``make extract``.
+     - the model fault in CI; on a patched copy at tt the model read 29.92 dB and the
+       transistors 13.17 dB at 6 MHz.
+   * - R30
+     - A model fault rerun at every corner would add two waves of about 10 minutes after the main
+       run.
+     - CI time
+     - The fault is aimed at a project row on the same figure at tt alone.
+     - CI's wall clock in the README.
+   * - R31
+     - signoff fills in $ROOT only in deck benches, so a command bench's decks got a literal path.
+     - void runs
+     - The model bench writes its own decks with the path filled in and includes
+       $SIGNOFF_NETLIST ahead of anything from spice/.
+     - the model bench at tt, ss and ff.
+   * - R32
+     - Capacitances read from netlist lines miss the corner's cap_cmim density and every device
+       capacitance (about 81 fF on B).
+     - model error up to half its 1 dB
+     - Node capacitances and couplings come from one .op and .ac of the extracted core at each
+       corner.
+     - model row at tt, ss and ff (errors of 0.007 to 0.040 dB on an intermediate extraction).
+   * - R33
+     - With a tone at IN, OUT never stays within 1 % of a final value, so the duty-cycle record
+       had no settling figure.
+     - record without a result
+     - Each duty-cycle record runs against a second run with EN held high, first with 100 mV
+       held and then with a tone.
+     - ``make model-duty`` (runs/model_duty.csv).

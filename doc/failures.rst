@@ -150,6 +150,58 @@ Enclosure measure that could pass a broken phib
    after it falls, and the crossings record, run again with the new measure, reads the same
    figures.
 
+Phases started before OUT was up
+   clk_en came from the second synchroniser flop, one clock after bias_en, while OUT reaches
+   0.5 V only 57 ns (tt) and 80 ns (ss, -40 C, 1.14 V) after EN. The three switches that take
+   their bootstrap charge from OUT then ran for 6 to 8 cycles with their tap near VSS, and x fell
+   70 to 82 mV below VSS at each wake at ss. clk_en is now a registered output set at count 15,
+   160 ns after bias_en, which leaves 16 preset cycles with the phases running. The function bench
+   on the drawn core of commit 697f1eb, with only the sequencer changed, read -25.2 mV at tt,
+   1.2 V, 27 C (from -29.3) and -32.8 mV at ss, 1.26 V, -40 C (from -42.7).
+
+Event model edges out of date
+   The new sequencer maps to other cells, and the event model's bridge at tt was then 33.5 ps
+   late on bias_en. The seq block bench was run again at ss, tt and ff and the edge table of
+   spice/scrib_seq_event.spice rewritten. The seq_event bench now reads -4.9 to 7.3 ps against the
+   transistors.
+
+Unknown outputs not seen in Icarus
+   On this machine Icarus's $isunknown on a concatenation returns 1 even when every bit is known,
+   so the logic bench's reset test counted failures on a clean run. It tests (^{...}) === 1'bx
+   instead.
+
+Edges over budget into the drawn core
+   The clock generator's bench loaded each phase with 35 fF, while the drawn core's phase bus
+   alone holds 38 to 50 fF of wiring before the switches' gates and bootstraps. With the
+   extracted core itself as the load (benches/blocks/clkgen.sp), the edges read up to 110 ps at
+   tt, 1.2 V, 27 C and 131 ps at ss, 1.14 V, -40 C (phib's rise) against 100 ps, and the
+   non-overlap at ss, -40 C reads 496 ps against 500. Larger drivers would shorten the edges but
+   push the phases further past the rails through the switches' gate-drain capacitance, which is
+   what remains of the switch stress, so the drivers keep their size and the miss stands on the
+   pending list as clkgen_edges.
+
+Real-number model (scrib_model)
+-------------------------------
+
+Phase 2 ran every other cycle
+   Phase 2 ends 0.39 ns after the next rising CLK, and an always block still waiting on its own
+   delays missed that edge, so the first model ran phase 2 only in every other cycle. Each phase
+   now runs in its own forked process.
+
+Model too slow for the long records
+   Icarus spent 3.8 ms a clock cycle in the 4 by 4 eliminations of the charge equations. Solving
+   OUT's loop by superposition and keeping each switch arrangement's inverse brought it to 1.6 ms
+   a cycle.
+
+Duty-cycle record settled at once
+   The first wake-up of the cycled run was the reference run's own wake-up, since both raised EN
+   at 20 ns, so it read as settled at once. The reference now wakes at 20 ns and the cycled run
+   from 20 us.
+
+Sine at an alias of fs/2
+   A 150 MHz sine aliases to exactly 50 MHz, where the sine fit can't separate it from its own
+   image. That point is left out of the sweep, and the record refuses any such alias.
+
 Whole circuit
 -------------
 
@@ -378,7 +430,7 @@ signoff refuses the isolbox in a schematic (tool)
    models. All were refused with the same message. The one-switch test cell
    (tests/cases/bsw_extract.toml) shows that its extraction asks for the project's own netlist,
    as documented. The core's LVS through signoff stands on the pending list with a "tool:"
-   reason that names these forms, and make core-lvs is the check until signoff takes the isolbox.
+   reason, and make core-lvs is the check until signoff takes the isolbox.
 
 Negative capacitance in Magic's hierarchical extraction
    Magic's hierarchical netlist of the core holds -13.5 fF of correction capacitance between the

@@ -117,47 +117,85 @@ core carries 1009.5 fF of wiring capacitance. Those misses stand on the pending 
 
 ## Set-up and use
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with pip, GNU make,
-patch, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command
-`signoff`. Two commands do all the set-up on a fresh machine:
+The project needs these tools, all on the machine image that it is built on:
+
+| Tool | Used for |
+|---|---|
+| ngspice 45, with its XSPICE code models and the Icarus code model `ivlng` of `d_cosim` | every bench; the long benches run the sequencer's event model through `d_cosim` |
+| Icarus Verilog (`iverilog`, `vvp`) | the sequencer's testbench, its event model, the real-number model and the logic bench |
+| Yosys with read_slang | the sequencer's gate netlist on the kit's cells |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's flow (`make flow`, the `flow` bench) |
+| Magic | the drawn core's wiring capacitance (`make extract`) |
+| KLayout with its Python module (`$PYTHON_EXE`) | the kit's PCells, DRC and LVS of the core |
+| Python 3 with pip | measurements, the design model and the layout script; `make deps` installs numpy, pytest, matplotlib and gdstk |
+| GNU make, patch | the build and the planted faults |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | models, PCells, cells and rule decks |
+| `signoff` | the sign-off command; only a run whose last line is `SIGNOFF PASS` is signed off |
+
+Two commands do all the set-up on a fresh machine:
 
 ```
 make response    # the filter's impulse response and its table at typical, with its plot
-make test        # design-model and measurement tests and the sequencer testbench
+make test        # design-model, measurement, model and layout-rule tests and the sequencer testbench
 ```
 
-`.ci/run` installs what it uses, runs `make test` and then `signoff run` on each configuration in
-`signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`, which CI prints.
+`make response` draws and extracts the core, runs the impulse bench at tt, 1.2 V and 27 C
+through `signoff sim`, prints its figures and writes the magnitude plot to
+`build/response_tt.png`. It takes about 8 minutes on one core. `make test` takes under a minute.
 
-Other targets: `make blocks` runs the block benches at typical, `make tables` rebuilds the gm/ID
-and gate delay tables, `make compensate` repeats the CF search and rewrites the core's capacitors,
-`make compensate-extracted` repeats it on the extracted core, `make layout`, `make extract` and
-`make core-lvs` draw, extract and check the core, `make accuracy` records the impulse figures
-against references at reltol 1e-5 (`make accuracy-ci` on the extracted core), `make crossings`
-runs each block's bench at the crossings of the specification's ranges, `make sequencer-share`
-records the sequencer's share of a run, `make baseline-check` records the impulse at two delays
-and two tolerances, `make tolerance-check` records the impulse, function and hd3 benches at tt
-under several simulator settings, `make hd3-reference` records the hd3 bench against reltol
-1e-5, and `make hd3-long` records HD3 over eight periods.
+`.ci/run` installs what it uses, runs `make test`, draws and extracts the core, and then runs
+`signoff run` on each configuration in `signoff/`. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which CI prints.
+
+| Target | What it does |
+|---|---|
+| `all` | the sequencer's netlists and the extracted core |
+| `deps` | installs the Python packages of `requirements.txt` |
+| `netlists` | the sequencer's gate and transistor netlists, its event model and the stress probes |
+| `logic-test` | the sequencer's testbench on the RTL and on the gate netlist |
+| `signoff` | `signoff run` on the whole-circuit configuration |
+| `blocks` | the block benches at typical |
+| `tables` | the gm/ID and gate delay tables |
+| `compensate`, `compensate-extracted` | the CF search on the schematic core and on the extracted core, which rewrites the core's capacitors |
+| `layout`, `layout-picture`, `extract`, `core-lvs`, `couplings` | draw the core, redraw its committed picture, extract it, check its LVS with the kit's KLayout deck, print the couplings of IN and R1 to A and B |
+| `flow` | the sequencer's OpenROAD flow, as the `flow` bench runs it |
+| `model-parameters`, `model-sweep`, `model-duty`, `model-hd3` | the real-number model's parameters from block runs, its magnitude sweep with the images around fs, its duty-cycle record and its long HD3 record |
+| `wake-plot` | the wake-up waveform of the datasheet |
+| `accuracy`, `accuracy-ci` | the impulse figures against references at reltol 1e-5, on the schematic core and on the extracted core |
+| `mismatch-corners` | ten mismatch samples of the impulse bench at ff 1.14 V 85 C and at ss 1.26 V -40 C |
+| `input-range` | the range of IN over which OUT follows B within 10 mV, at tt, ss and ff |
+| `crossings` | each block's bench at the crossings of the specification's ranges |
+| `hd3-long`, `hd3-reference` | HD3 over eight periods, and the hd3 bench against reltol 1e-5 |
+| `baseline-check`, `tolerance-check`, `sequencer-share` | earlier records of the impulse baseline, the simulator settings and the sequencer's share of a run |
+| `clean` | removes `build/` |
+
+Every record target writes a file under `runs/` whose first line names the target that
+generated it.
 
 ## Core layout
 
 The core (`scrib_core`) is drawn from the kit's PCells by `make layout`, which writes the GDS and
-the LVS netlist under `build/` and the picture `doc/scrib_core_layout.png` (drawn layout of the
-GDS from `make layout`, generated and committed). It measures 205 by 165 um. The four phases
+the LVS netlist under `build/`. `make layout-picture` redraws the committed picture
+`doc/scrib_core_layout.png` from that GDS. The core measures 237.8 by 168.2 um. The four phases
 run on Metal5 with a VSS track on that metal on each side of each, and the tracks inside each
 switch lie in an order chosen so that, at each edge, a node's neighbours move with it or away
-from the rail it sits on (the switch stress entry of `doc/failures.rst`). `make extract`
-writes the core's extracted netlist, which keeps the schematic's instances and net names
-(`xcore.xs1.g`) and adds Magic's wiring capacitance (1009.5 fF), and `make core-lvs` compares the
-layout with the schematic in the kit's KLayout deck (78 devices match), because signoff's
-schematic reader refuses the isolbox.
+from the rail it sits on (the switch stress entry of `doc/failures.rst`). IN and R1 are kept
+away from A and B: the preset switches sit beside the input switch with A, B and IN in separate
+stretches, a VSS guard track on Metal3 runs between IN and R1 and the other signals, and VSS
+lines on Metal4 run beside R1's line in the array. `make couplings` prints every coupling among
+IN, R1, R2, A, B and OUT in the extraction and fails if one from IN or R1 to A or B reaches
+0.5 fF (the largest is 0.35 fF, R1 to A).
+
+`make extract` writes the core's extracted netlist, which keeps the schematic's instances and net
+names (`xcore.xs1.g`) and adds Magic's wiring capacitance (1146.4 fF), and `make core-lvs`
+compares the layout with the schematic in the kit's KLayout deck (86 devices match), because
+signoff's schematic reader refuses the isolbox.
 
 The capacitors were compensated twice: first on the schematic (`make compensate`,
 `runs/compensation.csv`), then on the extracted core, where the wiring that the drawing adds
-comes off each capacitor (`make compensate-extracted`, `runs/compensation_extracted.csv`):
-CR1 65.9 fF, CR2 60.4 fF, C2 24.1 fF, CB 782.5 fF and C1 2193.5 fF.
+comes off the first step's capacitors (`make compensate-extracted`,
+`runs/compensation_extracted.csv`, k = 0.961): CR1 52.8 fF, CR2 58.2 fF, C2 28.7 fF, CB 767.9 fF
+and C1 2195.1 fF.
 
 The core has its own configuration, `signoff/scrib_core.toml`, with the stability row on the
 extracted core. In the CI run it passed DRC, extraction, the stability row and its planted
