@@ -19,6 +19,15 @@ def response(folder):
     return response / amplitude
 
 
+def save(figure, axis, output, corner):
+    axis.legend(loc=corner, fontsize=8)
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"wrote {output}")
+    return 0
+
+
 def main(folder, output, label="impulse bench, extracted core, tt, 1.2 V, 27 C"):
     h = response(Path(folder))
     frequencies = np.logspace(4, np.log10(49e6), 600)
@@ -33,12 +42,7 @@ def main(folder, output, label="impulse bench, extracted core, tt, 1.2 V, 27 C")
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(-60, 5)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    print(f"wrote {output}")
-    return 0
+    return save(figure, axis, output, "lower left")
 
 
 def wake(folder, output, label="wake bench, extracted core, tt, 1.2 V, 27 C"):
@@ -60,12 +64,7 @@ def wake(folder, output, label="wake bench, extracted core, tt, 1.2 V, 27 C"):
     axis.set_xlabel("time after EN (us)")
     axis.set_ylabel("OUT at the end of phase 1 (mV)")
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    print(f"wrote {output}")
-    return 0
+    return save(figure, axis, output, "lower right")
 
 
 if __name__ == "__main__":
