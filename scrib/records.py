@@ -15,7 +15,8 @@ WORK = Path("build/records")
 
 def summary_figures(text):
     """Figures of signoff's summary lines, written as name=value pairs."""
-    return {match.group(1): float(match.group(2)) for match in re.finditer(r"(\w+)=([-+0-9.eE]+)", text)}
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"(\w+)=([-+0-9.eE]+)(?=[,\s]|$)", text)}
 
 
 def ci_options(source):
@@ -517,9 +518,10 @@ def mismatch_corners(samples=10, jobs=4):
     """Ten fixed-seed mismatch samples of the impulse bench at each of MISMATCH_POINTS, each held to
     the specification's rows, written to runs/mismatch_corners.csv."""
     labels = {point: f"mismatch_{point[0]}_{point[1]}_{point[2]}" for point in MISMATCH_POINTS}
-    with ThreadPoolExecutor(len(MISMATCH_POINTS)) as pool:
-        list(pool.map(lambda point: variant(labels[point], "impulse", point=point, samples=samples, jobs=jobs),
-                      MISMATCH_POINTS))
+    # a point whose samples have all been measured is read again, not rerun
+    todo = [point for point in MISMATCH_POINTS if len(sample_figures(f"build/signoff/record_{labels[point]}")) < samples]
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda point: variant(labels[point], "impulse", point=point, samples=samples, jobs=jobs), todo))
     rows = []
     for point, label in labels.items():
         found = sample_figures(f"build/signoff/record_{label}")
