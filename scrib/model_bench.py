@@ -394,8 +394,15 @@ def expand(path, cosim):
 
 
 def impulse_deck(env):
-    """benches/impulse.sp with the drawn core from $SIGNOFF_NETLIST ahead of every project file."""
-    source = Path(ROOT / "benches/impulse.sp").read_text().splitlines()
+    """benches/impulse.sp with the drawn core from $SIGNOFF_NETLIST ahead of every project file.
+
+    The run takes trtol 7 in place of the impulse bench's 3, which saves about a third of its
+    time. Its 6 MHz attenuation then moves by 0.05 to 0.15 dB at tt, ss and ff, against the model
+    row's 1 dB."""
+    source = Path(ROOT / "benches/impulse.sp").read_text()
+    if source.count("set xtrtol=3\n") != 1:
+        raise BenchError("benches/impulse.sp must set xtrtol=3 exactly once")
+    source = source.replace("set xtrtol=3\n", "set xtrtol=7\n").splitlines()
     body = expand_text(source[1:], f"./{COSIM}")
     return (header(env, "SCRIB impulse response at the end of phase 1, model bench")
             + f".include {KIT_CELLS}\n" + body + "\n")
