@@ -218,7 +218,9 @@ and view.
        preset cycles with the phases running.
      - rtl/tb_scrib_seq.sv and the logic bench; function bench on the drawn core of commit
        697f1eb with only the sequencer changed: stress margin -29.3 to -25.2 mV at tt, 1.2 V,
-       27 C and -42.7 to -32.8 mV at ss, 1.26 V, -40 C; switch_stress stays pending.
+       27 C and -42.7 to -32.8 mV at ss, 1.26 V, -40 C; on the present core signoff sim reads
+       -25.6 and -33.4 mV there, while the CI run of commit e35ee11 read -140.3 mV at the second
+       point on the same deck, which has not been explained; switch_stress stays pending.
    * - R24
      - The preset gates read 10.9 kohm at tt and 74.8 kohm at ss, -40 C, 1.14 V, not the
        5 kohm of their comment, and C1 dragged A from 0.70 to 0.92 V as OUT came up.
@@ -246,13 +248,17 @@ and view.
        only at tt.
      - costs margin
      - Ten mismatch samples at ff, 1.14 V, 85 C and at ss, 1.26 V, -40 C, recorded.
-     - ``make mismatch-corners`` (runs/mismatch_corners.csv).
+     - ``make mismatch-corners`` (runs/mismatch_corners.csv, extracted core): every sample meets
+       every row, with the gain at 0.02 to 0.11 dB at ff, 1.14 V, 85 C and -0.03 to 0.04 dB at
+       ss, 1.26 V, -40 C, so G was not centred again.
    * - R28
      - With IN's common mode at 0.4 or 0.8 V, OUT clipped at VSS once B fell below about 0.3 V
        and flattened at 1.06 V at ss, -40 C, 1.14 V.
      - datasheet gap
      - The input range is measured and given in the datasheet.
-     - ``make input-range`` (runs/input_range.csv).
+     - ``make input-range`` (runs/input_range.csv, extracted core): OUT follows B within 10 mV
+       for IN from 0.30 to 0.79 V at ss, 1.14 V, -40 C, and from below 0.2 V to 0.84 V at tt and
+       0.91 V at ff.
    * - R29
      - A slip in a block or capacitor that the model reads moves model and transistors together,
        so the model row could not catch it.
@@ -279,7 +285,7 @@ and view.
      - model error up to half its 1 dB
      - Node capacitances and couplings come from one .op and .ac of the extracted core at each
        corner.
-     - model row at tt, ss and ff (errors of 0.007 to 0.040 dB on an intermediate extraction).
+     - model row at tt, ss and ff (errors of 0.037 to 0.102 dB in the CI run of commit e35ee11).
    * - R33
      - With a tone at IN, OUT never stays within 1 % of a final value, so the duty-cycle record
        had no settling figure.

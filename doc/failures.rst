@@ -486,6 +486,58 @@ Trimmed unit joined B to VSS
    run; with the check alone, a copy of the script chose the trimmed unit at a fitting offset and
    matched in make core-lvs too.
 
+IN coupled straight to A and B
+   The first drawing held 5.5 fF from IN to B and 6.1 fF from IN to A, which put a zero near
+   12 MHz and a floor at -42 dB from 20 to 50 MHz into the response (the schematic fell to
+   -60 dB). All of it came from the preset block, which sat at the far right, so IN's track ran
+   the whole channel, and whose A, IN and B ports and tracks lay side by side. The preset block
+   now sits beside xs1, with A, B and IN in separate stretches of it, and a VSS guard track on
+   Metal3 runs between IN and R1 and the other signals. IN to A and B now read 0.002 and
+   0.013 fF (make couplings).
+
+R1 coupled to A and B
+   CR1's Metal4 line ran 2.4 um from CB's line, and CR1 sat between two CB units, which gave
+   1.6 fF from R1 to B. VSS lines on Metal4 now run beside R1's line, the CB slot above CR1 holds a
+   dummy, and C2 sits on the far side of CR2. The switch alone held 0.51 fF between its two
+   sides, because the main switch's near-side stub on Metal2 ran beside the far side's, so R1 to
+   A could not get under 0.5 fF. The near side now rises on Metal3 (0.23 fF in the switch, R1 to
+   A 0.35 fF and R1 to B 0.25 fF in the core). The new Metal3 stub's landing broke M2.d (area),
+   which a 0.72 um Metal2 patch at that via mends.
+
+Preset gates far weaker than their comment
+   The 0.5 and 1 um transmission gates read 11.0 kohm at tt and 83.3 kohm at ss, -40 C, 1.14 V at
+   0.6 V (preset block bench), not 5 kohm, and C1 dragged A from 0.70 to 0.92 V while OUT came up.
+   One gate strong enough would have coupled IN to its node through its own source and drain
+   strips (about 6 fF in Magic's extraction of a 4/16 um gate). Each node now reaches IN through
+   two gates in series with their tee held at VSS while running, 4.1 kohm at ss, -40 C, 1.14 V.
+   Grounding the tee with preset_b switched it on while the node-side PMOS still conducted and
+   pulled A and B down at release, so the hold device has its own slow inverter.
+
+Compensation run twice took the wiring off twice
+   make compensate-extracted started from the capacitors in the netlist, which were already the
+   extracted step's, so a second run took the drawing's wiring off again and drove C2 below zero.
+   It now starts from the capacitors that the schematic step chose (runs/compensation.csv).
+
+DC levels lower on the shielded core
+   With the shields and the new preset gates, A, B and OUT sit lower against IN at tt, 1.2 V,
+   27 C: A - IN went from -0.8 to -4.7 mV, B - IN from -2.9 to -10.2 mV and OUT - IN from -4.1 to
+   -11.3 mV (impulse and function benches). No limit is broken, and the cause has not been probed.
+   The smaller CR1 (52.8 fF against 65.9 fF) raises each cycle's charge step, and the near side of
+   every switch now rises on Metal3, so either can move the charge that each switch leaves on its
+   floating node.
+
+Stress figure not repeated between two runs of one deck (open)
+   The function bench at ss, 1.26 V, -40 C read a stress margin of -33.4 mV (set by xs2's xmmid)
+   in a signoff sim run at 09:46, and -140.3 mV (set by xs2's xmxc, gate to source) in the CI run
+   of commit e35ee11, whose run.sp, cells.spice, extracted core and event model are the same but
+   for the way the temperature is written. The CI run read -37.6 to -140.3 mV over the six points
+   that it reached, against -20.6 to -42.7 mV in the CI run of commit d8c577d. The stress figure is
+   the largest pair voltage over the whole run, power-up included, and the event model's Icarus
+   shim runs beside ngspice, which had up to eighteen runs sharing eight cores at the time. Which
+   of the two readings is right, and at what time the CI run's peak falls, has not been probed.
+   The impulse figures of the two views agree (gain 0.067 dB and 6 MHz attenuation 31.10 dB at tt
+   in both), so the difference is confined to the stress figure as far as was compared.
+
 Switch stress on the extracted core (open)
    The function bench on the extracted core at tt, 1.2 V, 27 C read a stress margin of -164.5 mV,
    set by the gate-drain pair of the charge device (xmchg) of the switch between A and CR2, where

@@ -7,7 +7,8 @@ Sallen-Key biquad whose two resistors are parallel switched-capacitor branches a
 replaced by a low-gain source-degenerated voltage combiner. Without a virtual ground the branches
 see every parasitic, so the capacitors are sized from the charge-conservation transfer function
 H(z) and then corrected as C_comp = C_nom - CF*C_par, with CF found by transient impulse-response
-simulation. Every device is an sg13_lv MOS or a cap_cmim.
+simulation. Every device is an sg13_lv MOS or a cap_cmim. The datasheet for a receiver designer who
+integrates SCRIB is `doc/datasheet.rst`.
 
 ```
                  IBIAS (10 uA)                 EN            CLK (100 MHz)
@@ -32,88 +33,88 @@ simulation. Every device is an sg13_lv MOS or a cap_cmim.
 
 ## Results
 
-Every whole-circuit figure below is from the CI run, `.ci/run` on a clean clone of commit d8c577d
-(8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`. Its view is
-the extracted core: the core's amplifier, switches, capacitor array and preset switches as drawn,
-with Magic's wiring capacitance (`make extract`), and the bias, clock generator and sequencer from
-their schematics. signoff prints "met on the schematic" for these rows because those three cells
-have no layout. The simulator runs at reltol 1e-4 with trapezoidal steps and the KLU solver,
-the impulse bench at trtol 3 and the function and hd3 benches at trtol 1. The specification's limits
-are in `signoff/scrib.limits.toml`, and rows still open are in `signoff/pending`.
+The figures below are from the CI run of this version, `.ci/run` on a clean clone of commit
+e35ee11 (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
+unless a row names another run. Their view is the extracted core: the core's amplifier, switches,
+capacitor array and preset switches as drawn, with Magic's wiring capacitance (`make extract`), and
+the bias and clock generator from their schematics. The impulse, function, wake and hd3 benches run
+the sequencer as an event model of its gate netlist (ngspice's d_cosim with Icarus), and the supply
+and powerdown benches run its transistors. signoff prints "met on the schematic" for these rows
+because the bias, clock generator and sequencer have no layout. The simulator runs at reltol 1e-4
+with trapezoidal steps and the KLU solver, the impulse bench at trtol 3 and the function and hd3
+benches at trtol 1. The specification's limits are in `signoff/scrib.limits.toml`, and rows still
+open are in `signoff/pending`.
 
 | Figure | Limit | tt | ss and ff | Run and view |
 |---|---|---|---|---|
-| Gain at 10 kHz (dB) | -0.5 to 0.5 | 0.13 to 0.38 | 0.09 to 0.44 | CI run, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
-| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.995 to 1.017 | 0.981 to 1.025 | same |
-| Attenuation at 6 MHz (dB) | at least 28 | 33.53 to 33.70 | 33.21 to 33.95 | same |
-| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.036 to 0.139 | 0.054 to 0.232 | same |
-| V(A) - V(IN), V(B) - V(IN) (mV) | printed | -8.1 to 3.9 | -9.2 to 4.3 | same |
-| Gain, -3 dB, attenuation under mismatch | as above | 0.18 to 0.27 dB, 0.989 to 1.005 MHz, 33.51 to 33.76 dB | | CI run, impulse bench, 10 samples at tt; extracted core |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 33.39 (1.2 V, 27 C); 33.38 to 33.42 | 33.04 to 33.78 | CI run, function bench; extracted core |
-| Output DC offset, OUT - IN (mV) | printed | -3.8 (1.2 V, 27 C); -6.7 to 2.0 | -9.9 to 3.9 | same |
-| Switch stress margin (mV) | at least 0 | -29.3 (1.2 V, 27 C); -35.5 to -24.4 | -42.7 to -20.6 | same (missed, on the pending list) |
-| Gate-bulk maximum of boosted NMOS (V) | printed | 1.59 to 1.69 | 1.57 to 1.72 | same |
-| Wake-up to 1 % (us) | at most 2 | 0.745 to 1.055; 0.775 under mismatch (6 samples) | 0.735 to 1.075 | CI run, wake bench; extracted core |
-| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3305 us) | | CI run, supply bench, 1.2 V, 27 C; extracted core, transistor sequencer |
-| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.454 to 0.499 (ff, 85 C, 1.14 and 1.26 V) | CI run, powerdown bench; extracted core |
-| Power-down current with CLK running (uA) | printed (under 2 at ff, 85 C) | | 1.70 to 1.89 (ff, 85 C), 1.46 to 1.63 of it in the sequencer | same |
-| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 54.6 | | CI run, hd3 bench, one period; extracted core (missed, on the pending list) |
-| Output noise, estimate (uVrms) | none (stretch) | 87.6 (amplifier 63.5, kT/C 60.3) | | CI run, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
+| Gain at 10 kHz (dB) | -0.5 to 0.5 | -0.02 to 0.17 | -0.10 to 0.18 | CI run of commit e35ee11, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
+| -3 dB frequency (MHz) | 0.92 to 1.08 | 0.988 to 1.014 | 0.967 to 1.038 | same |
+| Attenuation at 6 MHz (dB) | at least 28 | 31.02 to 31.09 | 30.40 to 31.64 | same |
+| Attenuation at 20 and 40 MHz (dB) | printed | 51.7 to 51.8, 58.4 to 59.3 | 51.1 to 52.4, 58.1 to 59.2 | same |
+| Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.041 to 0.084 | 0.048 to 0.132 | same |
+| V(A) - V(IN), V(B) - V(IN), V(OUT) - V(IN) (mV) | printed | -8.2 to -2.3, -14.9 to -7.1, -13.6 to -8.2 | -13.7 to -1.7, -23.0 to -6.4, -17.4 to -6.2 | same |
+| Gain, -3 dB, attenuation under mismatch | as above | 0.04 to 0.07 dB, 0.989 to 1.001 MHz, 31.01 to 31.11 dB | ff 1.14 V 85 C: 0.02 to 0.11 dB, 1.030 to 1.040 MHz, 30.39 to 30.52 dB; ss 1.26 V -40 C: -0.03 to 0.04 dB, 0.967 to 0.976 MHz, 31.47 to 31.58 dB | CI run of commit e35ee11, 10 samples at tt; `make mismatch-corners` (commit c34147d), 10 samples at each of the two other points; extracted core |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.79 to 30.82; 30.81 at 1.2 V, 27 C | 31.29 to 31.33 (ss, -40 C) | CI run of commit e35ee11, function bench, the six points that it reached; signoff sim at tt, 1.2 V, 27 C; extracted core |
+| Output DC offset, OUT - IN (mV) | printed | -13.5 to -7.6 | -13.4 to -10.3 (ss, -40 C) | same |
+| Switch stress margin (mV) | at least 0 | -109.5 to -37.6 in CI; -25.6 at 1.2 V, 27 C in signoff sim | -140.3 to -117.1 (ss, -40 C) in CI; -33.4 at ss, 1.26 V, -40 C in signoff sim | same (missed, on the pending list, and not repeated between the two runs) |
+| Gate-bulk maximum of boosted NMOS (V) | printed | 1.60 to 1.69 | 1.63 to 1.72 (ss, -40 C) | same |
+| Wake-up to 1 % (us) | at most 2 | 0.875 at 1.2 V, 27 C | 0.875 at ss, 1.14 V, -40 C | signoff sim of the wake bench; extracted core of commit c553592 |
+| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | signoff sim of the supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
+| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.514 (ff, 85 C, 1.14 and 1.26 V) | signoff sim of the powerdown bench; extracted core, transistor sequencer |
+| Power-down current with CLK running (uA) | printed | | 1.71 to 1.90 (ff, 85 C) | same |
+| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.01 | | CI run of commit e35ee11, hd3 bench, one period; extracted core |
+| Output noise, estimate (uVrms) | none (stretch) | 87.4 (amplifier 63.5, kT/C 59.9) | | signoff sim of the noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
+| Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.037; 0.188 | 0.046 and 0.102; 0.008 and 0.058 (ss, ff) | CI run of commit e35ee11, model bench with its transistor impulse run at trtol 3; then signoff sim of the present bench at trtol 7; model against the extracted core |
+| Model's attenuation at 6 and 40 MHz (dB) | 40 MHz at least 55 (stretch) | 31.06, 58.7 | 31.54 and 59.1 (ss), 30.50 and 58.2 (ff) | same; model |
+| Logic bench failures | 0 | 0 | | signoff sim of the logic bench; RTL and model in Icarus |
+| Flow violations, worst slack (ns) | 0, at least 0 | 0, 0.179 (hold at the fast corner) | | signoff sim of the flow bench; the kit's OpenROAD flow, slow and fast corners, 5 % derate |
 
 The output level is set by the charge that each switch leaves on the floating nodes when it turns
-off: the channel charge of the NMOS switch and the charge that the phase edges couple through the
-device and wiring capacitances, each a step of Q/C on a node of capacitance C, plus the
-amplifier's offset from B to OUT. In the first landing's CI run on the schematic, A and B sat 13
-to 29 mV below IN and OUT 26 to 34 mV below it. On the extracted core of the CI run of commit
-35456cf they sat 5 to 17 mV above it: the drawing changes those couplings, and a VDD track runs
-between each switch's far side and its phase track (see `doc/failures.rst`). With the phase bus
-shielded and each switch's tracks in their new order, OUT sits between 9.9 mV below and 3.9 mV
-above IN over the corner points. Which coupling sets the sign has not been probed. The function
-bench prints OUT - IN as `dc_offset_mv` at every point.
+off and by the amplifier's offset from B to OUT. On the drawn core of the CI run of commit d8c577d,
+OUT sat between 9.9 mV below and 3.9 mV above IN over the corner points. With IN and R1 shielded
+and the preset gates split, A, B and OUT sit lower (OUT 6.2 to 17.4 mV below IN), and which
+coupling sets the level has not been probed (`doc/failures.rst`).
 
-The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the extracted core
-with the KLU solver its figures agree with references at reltol 1e-5 and trtol 1 within
-0.006 dB, 0.15 % and 0.031 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V
-(`runs/impulse_accuracy_ci.csv`, `make accuracy-ci`, which also holds trtol 1 and 2 and the
-miss of reltol 3e-5 with trtol 7). The earlier record on the schematic core with Sparse 1.3 is
-`runs/impulse_accuracy.csv` (`make accuracy`, commit d46486b). The bench is one run whose
-impulse comes 2.5 us after EN, with its baseline from the same run. The hd3 bench reads
-53.60 dBc at CI's setting and 53.57 dBc at reltol 1e-5 (`runs/hd3_reference.csv`,
-`make hd3-reference`, extracted core, tt), so the HD3 miss does not come from the simulator's
-tolerance.
+The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the extracted core of
+commit f6987d1 its figures agreed with references at reltol 1e-5 and trtol 1 within 0.006 dB,
+0.15 % and 0.031 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V (`runs/impulse_accuracy_ci.csv`,
+`make accuracy-ci`). That record was not run again on the present core. The bench is one run whose
+impulse comes 2.5 us after EN, with its baseline from the same run.
 
-The magnitude response of one impulse run (tt, 1.2 V, 27 C, trapezoidal steps, the `trap_1e-14`
-run of `make tolerance-check`, schematic core of the first landing) is in `doc/response_tt.png`.
-`make response` redraws it from the extracted core as `build/response_tt.png`.
+`doc/response_tt.png` is the magnitude response of the impulse bench at tt, 1.2 V, 27 C on the
+extracted core of commit c553592 (`make response` draws the same as `build/response_tt.png`).
 
 ### Simulation time
 
-One ngspice thread a run. "This CI run" is ngspice's analysis time of each run in the CI run
-above, which had eight runs going at once on eight cores, so it is close to each run's CPU time.
-"First landing" is the same bench of commit 1a6d52e on the schematic, measured on this machine
-with other runs going, as ngspice's analysis time at tt.
+One ngspice thread a run. The CPU time of each whole-circuit run on this session's machine was
+about twice that of the CI run of commit d8c577d for the same design. An impulse run at tt took
+about 17 CPU minutes against 7.5 to 8.5, and the first microsecond of the impulse deck took 183 s
+of CPU on the design of commit 697f1eb and 179 s on this one (a probe copy of the deck, run
+outside CI). The table gives the budget of the architecture, the CI run of commit d8c577d, and
+this session's figures.
 
-| Bench | Budget at tt on the extracted core (CPU min) | First landing (min) | This CI run (min) |
+| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit d8c577d (min) | This session (CPU min) |
 |---|---|---|---|
-| impulse (both runs then, one run now) | 9 | 10.2 | 7.5 to 8.5 at tt, 7.3 to 8.5 over all 22 |
-| function | 3.5 | 11.2 | 7.0 to 7.8 at tt, 6.6 to 7.9 over all 13 |
-| wake (both runs then, one run now) | 3.5 | 3.6 | 4.5 to 4.8 at tt, 4.5 to 5.7 over all 18 |
-| hd3 (one period) | 5 | 11.2 | 7.6 |
-| supply | 4 | 4.2 | 8.6 |
-| powerdown (three clock states) | 1 | 0.1 | 0.8 at ff |
-| noise | 1 | 0.0003 | 0.0003 |
-| stability (core alone) | 1 | not built | under 0.1 for all 12 |
-| model | 4 | not built | |
+| impulse | 9 | 7.5 to 8.5 at tt | about 17 at tt |
+| function | 3.5 | 7.0 to 7.8 at tt | about 17 |
+| wake | 3.5 | 4.5 to 4.8 at tt | not measured |
+| hd3 (one period) | 5 | 7.6 | about 17 |
+| supply | 4 | 8.6 | about 15 |
+| powerdown (three clock states) | 1 | 0.8 at ff | about 1.5 at ff |
+| noise | 1 | 0.0003 | under 0.1 |
+| stability (core alone) | 1 | under 0.1 for all 12 | under 0.1 |
+| model (block runs, model and a transistor impulse run) | 10 | not built | about 13, 18 with its impulse run at trtol 3 |
+| logic | none | not built | under 0.1 |
+| flow | none | not built | about 1.5 |
 
-The whole CI run took 3247 s (54.1 minutes) of wall clock against the 60 minutes that this step
-aims at and CI's limit of 120, with 380 CPU minutes of ngspice analysis. The CI run of commit
-35456cf took 54.7 minutes, that of 5bb9b7b 64.5, that of 18a7753 97 and the first landing's 143. It
-ended in `SIGNOFF OPEN` on both configurations, with the planted faults caught. The function,
-wake, hd3 and supply benches are still over their budgets. The function and hd3 benches fit a
-whole 2.56 us period of the tone after the filter has settled and run at trtol 1, the supply
-bench keeps the sequencer's transistors, which cost four fifths of its run, and the extracted
-core carries 1009.5 fF of wiring capacitance. Those misses stand on the pending list as
-`run_time`, and `doc/failures.rst` says what was tried.
+The CI run of commit e35ee11 started at 10:24 and was still in the function and wake benches of
+the whole-circuit configuration when this session ended at 13:12, after the impulse, hd3 and model
+benches had finished. For its first 76 minutes it shared the eight cores with ten record runs of
+`make mismatch-corners`, so its wall clock says little. Counted from the CPU times above, the whole
+circuit's configuration needs about 870 CPU minutes on this machine, which is about 110 minutes on
+eight cores before the faults and the core's configuration, against CI's limit of 120 and the 80
+that this step allows. The CI run of commit d8c577d took 54.1 minutes with 380 CPU minutes of
+ngspice. This stands on the pending list as `run_time`.
 
 ## Set-up and use
 
@@ -141,7 +142,7 @@ make test        # design-model, measurement, model and layout-rule tests and th
 
 `make response` draws and extracts the core, runs the impulse bench at tt, 1.2 V and 27 C
 through `signoff sim`, prints its figures and writes the magnitude plot to
-`build/response_tt.png`. It takes about 8 minutes on one core. `make test` takes under a minute.
+`build/response_tt.png`. It takes about 15 minutes on one core. `make test` takes about a minute.
 
 `.ci/run` installs what it uses, runs `make test`, draws and extracts the core, and then runs
 `signoff run` on each configuration in `signoff/`. `SIGNOFF OPEN` means that everything that failed
@@ -198,27 +199,31 @@ comes off the first step's capacitors (`make compensate-extracted`,
 and C1 2195.1 fF.
 
 The core has its own configuration, `signoff/scrib_core.toml`, with the stability row on the
-extracted core. In the CI run it passed DRC, extraction, the stability row and its planted
-layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool.
+extracted core. In the CI run of commit d8c577d it passed DRC, extraction, the stability row and
+its planted layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool. The
+CI run of commit e35ee11 did not reach this configuration within the session. On the present
+drawing signoff's DRC of the core was clean, the layout fault was caught by `make core-lvs` on a
+patched copy, and the stability row was run through signoff sim.
 
 | Figure | Limit | Extracted core | Run |
 |---|---|---|---|
-| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 0.10 (worst at ss) | CI run, scrib_core, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
-| 1 dB bandwidth of OUT against B (MHz) | printed | 89 to 148 | same |
+| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 4.5e-9 | signoff sim of the stability bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
+| 1 dB bandwidth of OUT against B (MHz) | printed | 38 to 122 | same |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: `scrib_bias`, `scrib_amp`, `scrib_bsw`, `scrib_clkgen`, `scrib_core` and the top level `scrib` |
-| `rtl/` | the sequencer `scrib_seq` and its self-checking testbench |
+| `rtl/` | the sequencer `scrib_seq`, the real-number model `scrib_model` and their self-checking testbenches |
 | `synth/` | Yosys script and the writer of the sequencer's transistor netlist (`build/scrib_seq.spice`) |
-| `benches/` | whole-circuit ngspice decks, one a row group, and `benches/blocks/` for the blocks |
-| `scrib/` | design model of H(z), compensation search, sizing tables, measurements |
+| `benches/` | whole-circuit ngspice decks, one a row group, `benches/blocks/` for the blocks, `benches/records/` for the record targets and `benches/model/` for the model's testbench |
+| `scrib/` | design model of H(z), compensation search, sizing tables, measurements, the model and logic command benches and the records |
 | `tables/` | gm/ID and gate delay tables written by `make tables` |
 | `runs/` | records of the design steps and of longer runs |
 | `layout/` | the core's drawing script, its extraction, its KLayout LVS and our geometry figures |
-| `doc/` | design review, port note, failure log and the layout picture |
+| `doc/` | datasheet, design review, port note, failure log and the datasheet's pictures |
+| `flow/` | the sequencer's OpenROAD flow script and its settings |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 
 ## Ports
