@@ -223,15 +223,15 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      - at most 1
      - impulse bench, CI and mismatch
    * - Rejection of a 6 MHz blocker by a 390.625 kHz tone (dB)
-     - 30.79
+     - 30.17
      - 30.81
-     - 31.33
+     - 31.35
      - at least 28
-     - function bench, CI (six of twelve points) and sim
+     - function bench, CI
    * - Output offset, OUT - IN (mV)
      - -17.4
      - -11.0
-     - -6.2
+     - -5.5
      -
      - impulse and function benches, CI
    * - Wake-up to 1 % with 100 mV at IN (us)
@@ -293,7 +293,7 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
 The switch stress margin, the one binding row that SCRIB misses, is not a datasheet figure. No
 terminal pair of a switch device should exceed VDD, and in the signoff sim runs and the CI run of
 commit d8c577d the worst pair exceeded it by 21 to 43 mV, mostly at phase edges. The gate-bulk voltage of
-a conducting NMOS whose gate is boosted reaches 1.60 to 1.72 V (IN + VDD), as in every
+a conducting NMOS whose gate is boosted reaches 1.57 to 1.72 V (IN + VDD), as in every
 bootstrapped switch in a bulk process, and the inverted channel shields its oxide.
 
 

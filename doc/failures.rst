@@ -530,8 +530,9 @@ Stress figure not repeated between two runs of one deck (open)
    The function bench at ss, 1.26 V, -40 C read a stress margin of -33.4 mV (set by xs2's xmmid)
    in a signoff sim run at 09:46, and -140.3 mV (set by xs2's xmxc, gate to source) in the CI run
    of commit e35ee11, whose run.sp, cells.spice, extracted core and event model are the same but
-   for the way the temperature is written. The CI run read -37.6 to -140.3 mV over the six points
-   that it reached, against -20.6 to -42.7 mV in the CI run of commit d8c577d. The stress figure is
+   for the way the temperature is written. At tt, 1.2 V, 27 C the two read -25.6 and -69.1 mV, while
+   their rejection (30.81 dB) and offset (-11.0 mV) agree. The CI run read -23.5 to -140.3 mV over
+   its 13 points, against -20.6 to -42.7 mV in the CI run of commit d8c577d. The stress figure is
    the largest pair voltage over the whole run, power-up included, and the event model's Icarus
    shim runs beside ngspice, which had up to eighteen runs sharing eight cores at the time. Which
    of the two readings is right, and at what time the CI run's peak falls, has not been probed.

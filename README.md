@@ -54,10 +54,10 @@ open are in `signoff/pending`.
 | Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.041 to 0.084 | 0.048 to 0.132 | same |
 | V(A) - V(IN), V(B) - V(IN), V(OUT) - V(IN) (mV) | printed | -8.2 to -2.3, -14.9 to -7.1, -13.6 to -8.2 | -13.7 to -1.7, -23.0 to -6.4, -17.4 to -6.2 | same |
 | Gain, -3 dB, attenuation under mismatch | as above | 0.04 to 0.07 dB, 0.989 to 1.001 MHz, 31.01 to 31.11 dB | ff 1.14 V 85 C: 0.02 to 0.11 dB, 1.030 to 1.040 MHz, 30.39 to 30.52 dB; ss 1.26 V -40 C: -0.03 to 0.04 dB, 0.967 to 0.976 MHz, 31.47 to 31.58 dB | CI run of commit e35ee11, 10 samples at tt; `make mismatch-corners` (commit c34147d), 10 samples at each of the two other points; extracted core |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.79 to 30.82; 30.81 at 1.2 V, 27 C | 31.29 to 31.33 (ss, -40 C) | CI run of commit e35ee11, function bench, the six points that it reached; signoff sim at tt, 1.2 V, 27 C; extracted core |
-| Output DC offset, OUT - IN (mV) | printed | -13.5 to -7.6 | -13.4 to -10.3 (ss, -40 C) | same |
-| Switch stress margin (mV) | at least 0 | -109.5 to -37.6 in CI; -25.6 at 1.2 V, 27 C in signoff sim | -140.3 to -117.1 (ss, -40 C) in CI; -33.4 at ss, 1.26 V, -40 C in signoff sim | same (missed, on the pending list, and not repeated between the two runs) |
-| Gate-bulk maximum of boosted NMOS (V) | printed | 1.60 to 1.69 | 1.63 to 1.72 (ss, -40 C) | same |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.79 to 30.82; 30.81 at 1.2 V, 27 C | 30.17 to 31.35 | CI run of commit e35ee11, function bench, all 13 points; extracted core |
+| Output DC offset, OUT - IN (mV) | printed | -13.5 to -7.6; -11.0 at 1.2 V, 27 C | -17.3 to -5.5 | same |
+| Switch stress margin (mV) | at least 0 | -109.5 to -37.6, and -69.1 at 1.2 V, 27 C, in CI; -25.6 at 1.2 V, 27 C in signoff sim | -140.3 to -23.5 in CI; -33.4 at ss, 1.26 V, -40 C in signoff sim | same, and signoff sim runs of the same deck (missed, on the pending list, and not repeated between the two) |
+| Gate-bulk maximum of boosted NMOS (V) | printed | 1.60 to 1.69 | 1.57 to 1.72 | CI run of commit e35ee11, function bench |
 | Wake-up to 1 % (us) | at most 2 | 0.875 at 1.2 V, 27 C | 0.875 at ss, 1.14 V, -40 C | signoff sim of the wake bench; extracted core of commit c553592 |
 | Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | signoff sim of the supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
 | Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.514 (ff, 85 C, 1.14 and 1.26 V) | signoff sim of the powerdown bench; extracted core, transistor sequencer |
