@@ -168,10 +168,11 @@ def arrangement(parts, columns, rows):
     """Slots of the inner grid by capacitor and unit index.
 
     C1 fills the two outer rows at each end, CB the rows beside the middle one, and CR1, CR2 and
-    C2 sit in the middle row. Each group is point-symmetric about the centre (CB nearly so, with
-    nine units), so its centroid is the array's, and its units touch, so that bridges on their
-    own plates join them and only one wire a group leaves the array. The slot of CB above CR1
-    holds a dummy, because R1 must not see B on both sides.
+    C2 sit in the middle row. C1 and CB are placed around the centre but are not point-symmetric:
+    C1 has more slots than units, and the slot of CB above CR1 holds a dummy, because R1 must not
+    see B on both sides. Their centroids therefore lie near the array's, not on it. Each group's
+    units touch, so that bridges on their own plates join them and only one wire a group leaves
+    the array.
     """
     middle = rows // 2
     centre = columns // 2
