@@ -352,7 +352,12 @@ Benches over their CPU budgets (open) and CI over 60 minutes
    12.2 minutes against 9, function 7.4 to 9.0 against 3.5, wake 4.0 to 5.0 against 3.5, hd3 8.5
    against 5, supply 8.6 against 4), 463 CPU minutes in all, and the run took 64.5 minutes on 8
    cores against 60. The impulse, function and hd3 benches pay for trtol 1, which the accuracy
-   record needs.
+   record needs. On the machine of the CI run of commit e35ee11 every whole-circuit run took
+   about twice the CPU time of the CI run of commit d8c577d for the same design (an impulse run at
+   tt about 17 minutes, a function run about 17), and that CI run did not finish within its
+   session. The model bench's transistor run now takes trtol 7, which saves a third of it. The
+   settings that would halve every run (chgtol 1e-13 in runs/tolerance_check.csv) missed the
+   accuracy rule on the schematic and have not been recorded on the drawn core.
 
    ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the configuration's `klu`
    option) a pair of 0.6 us function runs started together took 61 s against 72 s with the same
