@@ -62,7 +62,7 @@ logic-test: build/scrib_seq.v
 	mkdir -p build/logic
 	for source in rtl/scrib_seq.sv build/scrib_seq.v; do \
 	  view=$${source%%/*}; \
-	  $(IVERILOG) -o build/logic/tb_$$view rtl/tb_scrib_seq.sv $$source \
+	  $(IVERILOG) -Irtl -o build/logic/tb_$$view rtl/tb_scrib_seq.sv $$source \
 	    $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/iverilog_$$view.log || exit 1; \
 	  vvp -n build/logic/tb_$$view | tee build/logic/tb_$$view.log; \
 	  grep -q "^failures = 0$$" build/logic/tb_$$view.log || exit 1; \

@@ -6,8 +6,6 @@ module tb_scrib_logic;
   localparam real PERIOD = 10.0;
   localparam real COMMON = 0.6;
   localparam real HELD = 0.1;
-  localparam int PHASES_EDGE = 17;
-  localparam int RELEASE_EDGE = 33;
 
   real in_pin = COMMON + HELD;
   real out_pin;
@@ -20,18 +18,10 @@ module tb_scrib_logic;
   wire clk_en = dut.sequencer.clk_en;
   wire preset = dut.sequencer.preset;
 
-  int failures = 0;
-  int edge_count = 0;
-  int bias_en_edge = -1;
-  int clk_en_edge = -1;
-  int preset_edge = -1;
-  int clk_en_rises = 0;
-  int preset_falls = 0;
   int phase_starts = 0;
   int phase1_starts = 0;
-  bit reset_seen = 1'b0;
+  int phase_mark = 0;
   bit phases_allowed = 1'b0;
-  real offsets[$];
 
   scrib_model dut (
     .IN(in_pin),
@@ -53,34 +43,12 @@ module tb_scrib_logic;
     return value < 0.0 ? -value : value;
   endfunction
 
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
+  `include "tb_scrib_seq_checks.svh"
 
-  // edge bookkeeping
+  // enable at each CLK edge
   // The sequencer's flops update after this block reads clk_en, so phases_allowed holds the
   // enable that the clock generator saw at the edge.
-  always @(posedge clk) begin
-    edge_count++;
-    phases_allowed = clk_en === 1'b1;
-  end
-
-  always @(posedge bias_en) bias_en_edge = edge_count;
-
-  always @(posedge clk_en) begin
-    clk_en_edge = edge_count;
-    clk_en_rises++;
-    check(clk === 1'b1, "clk_en rose while clk is low");
-  end
-
-  always @(negedge preset) begin
-    preset_edge = edge_count;
-    preset_falls++;
-    check(clk === 1'b1, "preset released while clk is low");
-  end
+  always @(posedge clk) phases_allowed = clk_en === 1'b1;
 
   always @(posedge preset)
     check(en !== 1'b1, "preset rose while EN is high");
@@ -107,66 +75,31 @@ module tb_scrib_logic;
     end
   end
 
+  // hooks of the shared checks
   task automatic check_powerdown(input string where);
     check(bias_en === 1'b0 && clk_en === 1'b0 && preset === 1'b1,
           $sformatf("%s: power-down outputs bias_en=%b clk_en=%b preset=%b", where, bias_en, clk_en, preset));
     check(out_pin == 0.0, $sformatf("%s: OUT at %f V, not at VSS", where, out_pin));
   endtask
 
-  // EN low from a point of the period; past the phase in flight nothing may switch
-  task automatic fall(input real offset, input string where);
-    int starts;
-    @(posedge clk);
-    #(offset) en = 1'b0;
-    #0.01 check_powerdown(where);
+  // A phase 1 that started at the edge before EN fell may still run, so we count from the middle of
+  // the next period.
+  task automatic entered_powerdown(input string where);
     @(posedge clk);
     #(PERIOD/2);
-    starts = phase_starts;
-    repeat (3) @(posedge clk);
-    #1 check_powerdown({where, ", clocked"});
-    check(phase_starts == starts, $sformatf("%s: %0d phases in power-down", where, phase_starts - starts));
   endtask
 
-  // EN high from a point of the period, then the wake sequence up to a few cycles after release
-  task automatic wake(input real offset, input string where);
-    int start_edge;
-    @(posedge clk);
-    #(offset);
-    start_edge = edge_count;
-    bias_en_edge = -1;
-    clk_en_edge = -1;
-    preset_edge = -1;
-    preset_falls = 0;
-    en = 1'b1;
-    repeat (RELEASE_EDGE + 5) @(posedge clk);
-    #1;
-    check(bias_en === 1'b1 && clk_en === 1'b1 && preset === 1'b0, $sformatf("%s: run outputs", where));
-    check(bias_en_edge - start_edge == 1,
-          $sformatf("%s: bias_en after %0d edges", where, bias_en_edge - start_edge));
-    check(clk_en_edge - start_edge == PHASES_EDGE,
-          $sformatf("%s: clk_en after %0d edges", where, clk_en_edge - start_edge));
-    check(preset_edge - bias_en_edge == 32,
-          $sformatf("%s: preset released %0d cycles after bias_en", where, preset_edge - bias_en_edge));
-    check(preset_falls == 1, $sformatf("%s: preset fell %0d times", where, preset_falls));
+  task automatic mark_activity();
+    phase_mark = phase_starts;
   endtask
 
-  // EN high for less than a period or two, which must leave the phases off and the preset on
-  task automatic pulse(input real offset, input real width, input string where);
-    int starts;
-    @(posedge clk);
-    #(offset);
-    clk_en_rises = 0;
-    preset_falls = 0;
-    starts = phase_starts;
-    en = 1'b1;
-    #(width) en = 1'b0;
-    #0.01 check_powerdown(where);
-    repeat (3) @(posedge clk);
-    #1 check_powerdown({where, ", clocked"});
-    check(preset_falls == 0, $sformatf("%s: preset released", where));
-    check(clk_en_rises == 0, $sformatf("%s: clk_en rose", where));
-    check(phase_starts == starts, $sformatf("%s: %0d phases ran", where, phase_starts - starts));
+  task automatic check_no_activity(input string where);
+    check(phase_starts == phase_mark, $sformatf("%s: %0d phases ran", where, phase_starts - phase_mark));
   endtask
+
+  function automatic int mid_count_cycles(input int index);
+    return 3 * index + 1;
+  endfunction
 
   // OUT at the end of every phase 1 for 4 us after EN, with 100 mV held at IN. From 2 us on it
   // must stay within 1 mV of its settled level, which is 1 % of the step, as in the wake bench.
@@ -247,32 +180,8 @@ module tb_scrib_logic;
     settle();
     fall(3.0, "EN low after the wake-up");
 
-    // EN rising and falling at points of the period
-    foreach (offsets[index]) begin
-      wake(offsets[index], $sformatf("EN rising %.2f ns after CLK", offsets[index]));
-      fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, running", offsets[index]));
-    end
-
-    // EN falling mid-count, before and after the phases start
-    foreach (offsets[index]) begin
-      @(posedge clk);
-      #1 en = 1'b1;
-      wait (bias_en === 1'b1);
-      repeat (3 * index + 1) @(posedge clk);
-      fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, %0d cycles into the count",
-                                     offsets[index], 3 * index + 1));
-    end
-
-    // short EN pulses, under one period and under two
-    foreach (offsets[index]) begin
-      pulse(offsets[index], 0.2, $sformatf("0.2 ns pulse at %.2f ns", offsets[index]));
-      pulse(offsets[index], PERIOD - 0.1, $sformatf("9.9 ns pulse at %.2f ns", offsets[index]));
-      pulse(offsets[index], 2*PERIOD - 0.1, $sformatf("19.9 ns pulse at %.2f ns", offsets[index]));
-    end
-
-    // the sequencer recovers from all that
-    wake(3.0, "wake after the sweeps");
-    fall(1.0, "EN low after the sweeps");
+    // EN edge sweeps
+    sweep_en();
 
     $display("failures = %0d", failures);
     $finish;

@@ -13,19 +13,6 @@ module tb_scrib_seq;
   wire clk_en;
   wire preset;
 
-  int failures = 0;
-  int edge_count = 0;
-  int bias_en_edge = -1;
-  int clk_en_edge = -1;
-  int preset_edge = -1;
-  int clk_en_rises = 0;
-  int preset_falls = 0;
-  int powerdown_clocks = 0;
-  int gated_edges = 0;
-  int counter_moves = 0;
-  bit reset_seen = 1'b0;
-  real offsets[$];
-
   scrib_seq dut (
     .clk(clk),
     .en(en),
@@ -36,30 +23,19 @@ module tb_scrib_seq;
 
   always #(PERIOD/2) clk = ~clk;
 
-  // edge bookkeeping
-  always @(posedge clk) edge_count++;
-  always @(posedge bias_en) bias_en_edge = edge_count;
-  always @(posedge clk_en) begin
-    clk_en_edge = edge_count;
-    clk_en_rises++;
-    if (clk !== 1'b1) begin
-      failures++;
-      $display("FAIL %0t: clk_en rose while clk is low", $time);
-    end
-  end
-  always @(negedge preset) begin
-    preset_edge = edge_count;
-    preset_falls++;
-    if (clk !== 1'b1) begin
-      failures++;
-      $display("FAIL %0t: preset released while clk is low", $time);
-    end
-  end
+  `include "tb_scrib_seq_checks.svh"
+
+  int powerdown_clocks = 0;
+  int gated_edges = 0;
+  int counter_moves = 0;
+
+  // flop activity
   always @(posedge dut.gated_clk) begin
     gated_edges++;
     if (en === 1'b0)
       powerdown_clocks++;
   end
+
   always @(dut.count or dut.released) counter_moves++;
 
   // unknown outputs after the first reset
@@ -70,64 +46,34 @@ module tb_scrib_seq;
     end
   end
 
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
-
+  // hooks of the shared checks
   task automatic check_powerdown(input string where);
     check(bias_en === 1'b0 && clk_en === 1'b0 && preset === 1'b1,
           $sformatf("%s: power-down outputs bias_en=%b clk_en=%b preset=%b", where, bias_en, clk_en, preset));
   endtask
 
-  // EN low from a point of the period, then checked at once and while CLK runs
-  task automatic fall(input real offset, input string where);
-    @(posedge clk);
-    #(offset) en = 1'b0;
-    #0.01 check_powerdown(where);
+  task automatic entered_powerdown(input string where);
     check(dut.count === 5'd0 && dut.released === 1'b0, $sformatf("%s: flops cleared", where));
+  endtask
+
+  task automatic mark_activity();
     powerdown_clocks = 0;
-    repeat (3) @(posedge clk);
-    #1 check_powerdown({where, ", clocked"});
-    check(powerdown_clocks == 0, $sformatf("%s: %0d clock edges reached the flops", where, powerdown_clocks));
   endtask
 
-  // EN high from a point of the period, then the whole wake sequence
-  task automatic wake(input real offset, input string where);
-    int start_edge;
-    @(posedge clk);
-    #(offset);
-    start_edge = edge_count;
-    bias_en_edge = -1;
-    clk_en_edge = -1;
-    preset_edge = -1;
-    en = 1'b1;
-    repeat (45) @(posedge clk);
-    #1;
-    check(clk_en === 1'b1 && bias_en === 1'b1 && preset === 1'b0, $sformatf("%s: run outputs", where));
-    check(bias_en_edge - start_edge == 1,
-          $sformatf("%s: bias_en after %0d edges", where, bias_en_edge - start_edge));
-    check(clk_en_edge - start_edge == 17,
-          $sformatf("%s: clk_en after %0d edges", where, clk_en_edge - start_edge));
-    check(preset_edge - start_edge == 33,
-          $sformatf("%s: preset released on edge %0d after EN", where, preset_edge - start_edge));
+  task automatic check_no_activity(input string where);
+    check(powerdown_clocks == 0,
+          $sformatf("%s: %0d clock edges reached the flops in power-down", where, powerdown_clocks));
   endtask
 
-  // EN high for less than a period or two, which must leave the phases off and the preset on
-  task automatic pulse(input real offset, input real width, input string where);
-    @(posedge clk);
-    #(offset);
-    clk_en_rises = 0;
-    preset_falls = 0;
-    en = 1'b1;
-    #(width) en = 1'b0;
-    #0.01 check_powerdown(where);
-    repeat (3) @(posedge clk);
-    #1 check_powerdown({where, ", clocked"});
-    check(preset_falls == 0, $sformatf("%s: preset released", where));
-    check(clk_en_rises == 0, $sformatf("%s: clk_en rose", where));
+  function automatic int mid_count_cycles(input int index);
+    return index % 32;
+  endfunction
+
+  task automatic finish_run();
+    $display("failures = %0d", failures);
+    if (failures != 0)
+      $fatal(1, "scrib_seq testbench failed");
+    $finish;
   endtask
 
   // watchdog
@@ -137,8 +83,7 @@ module tb_scrib_seq;
     #100000;
     failures++;
     $display("FAIL %0t: testbench stuck", $time);
-    $display("failures = %0d", failures);
-    $fatal(1, "scrib_seq testbench failed");
+    finish_run();
   end
 
   initial begin
@@ -174,32 +119,10 @@ module tb_scrib_seq;
     check(dut.released === 1'b1 && bias_en === 1'b1 && clk_en === 1'b1, "state held after release");
     fall(1.0, "EN low after release");
 
-    // EN rising and falling at every point of the period
-    foreach (offsets[index]) begin
-      wake(offsets[index], $sformatf("EN rising %.2f ns after CLK", offsets[index]));
-      fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, running", offsets[index]));
-    end
+    // EN edge sweeps
+    sweep_en();
 
-    // EN falling mid-count, a different count each time
-    foreach (offsets[index]) begin
-      @(posedge clk);
-      #1 en = 1'b1;
-      wait (bias_en === 1'b1);
-      repeat (index % 32) @(posedge clk);
-      fall(offsets[index], $sformatf("EN falling %.2f ns after CLK, %0d cycles into the count",
-                                     offsets[index], index % 32));
-    end
-
-    // short EN pulses, under one period and under two
-    foreach (offsets[index]) begin
-      pulse(offsets[index], 0.2, $sformatf("0.2 ns pulse at %.2f ns", offsets[index]));
-      pulse(offsets[index], PERIOD - 0.1, $sformatf("9.9 ns pulse at %.2f ns", offsets[index]));
-      pulse(offsets[index], 2*PERIOD - 0.1, $sformatf("19.9 ns pulse at %.2f ns", offsets[index]));
-    end
-
-    // full count after all that, and EN falling just before the release edge
-    wake(3.0, "wake after the sweeps");
-    fall(1.0, "EN low after the sweeps");
+    // EN falling just before the release edge
     @(posedge clk);
     en = 1'b1;
     wait (bias_en === 1'b1);
@@ -210,10 +133,7 @@ module tb_scrib_seq;
     #0.01 check_powerdown("EN low just before release");
     #1 check(preset === 1'b1, "preset stayed asserted");
 
-    $display("failures = %0d", failures);
-    if (failures != 0)
-      $fatal(1, "scrib_seq testbench failed");
-    $finish;
+    finish_run();
   end
 
 endmodule

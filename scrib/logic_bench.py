@@ -24,8 +24,8 @@ class BenchError(RuntimeError):
 def run_testbench(name, sources, folder, arguments=()):
     """Compiles and runs one testbench, and returns the failures that it counted."""
     program = folder / f"tb_{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(program),
-                               *map(str, sources), *map(str, KIT_CELLS)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-I", str(ROOT / "rtl"),
+                               "-o", str(program), *map(str, sources), *map(str, KIT_CELLS)],
                               capture_output=True, text=True)
     (folder / f"iverilog_{name}.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:

@@ -10,8 +10,9 @@ KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.re
 def run_testbench(folder, sequencer):
     binary = folder / "tb_scrib_seq"
     subprocess.run(
-        ["iverilog", "-g2012", "-gno-specify", "-o", str(binary), str(ROOT / "rtl/tb_scrib_seq.sv"),
-         str(sequencer), str(KIT_VERILOG / "sg13g2_stdcell.v"), str(KIT_VERILOG / "sg13g2_udp.v")],
+        ["iverilog", "-g2012", "-gno-specify", "-I", str(ROOT / "rtl"), "-o", str(binary),
+         str(ROOT / "rtl/tb_scrib_seq.sv"), str(sequencer), str(KIT_VERILOG / "sg13g2_stdcell.v"),
+         str(KIT_VERILOG / "sg13g2_udp.v")],
         check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
 
