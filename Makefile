@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long \
 	hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share mismatch-corners \
-	input-range wake-plot layout layout-picture core-lvs extract couplings model-parameters model-sweep model-duty \
+	input-range supply-windows function-accuracy wake-plot layout layout-picture core-lvs extract couplings model-parameters model-sweep model-duty \
 	model-hd3 flow clean
 
 all: netlists extract
@@ -123,6 +123,14 @@ mismatch-corners: netlists extract
 # range of IN over which OUT follows B, at tt, ss and ff
 input-range: netlists extract
 	$(PYTHON) -m scrib.records input_range
+
+# the function bench at trtol 3 against the trtol 1 that XSPICE sets, at three points
+function-accuracy: netlists extract
+	$(PYTHON) -m scrib.records function_accuracy
+
+# the supply bench's averaging window against later and longer ones, at tt
+supply-windows: netlists extract
+	$(PYTHON) -m scrib.records supply_windows
 
 # drawn core: GDS and LVS netlist under build/
 KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout

@@ -6,7 +6,10 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vtone tone 0 sin(0.6 0.1 390.625k)
 vblock src tone sin(0 0.1 6meg)
 
+* XSPICE drops trtol to 1. At 3 the rejection moves by under 0.01 dB and the stress margin by under
+* 0.6 mV at tt, ss and ff (runs/function_accuracy.csv), and the run takes about a fifth less time.
 .control
+set xtrtol=3
 save v(xdut.phi1) v(out) v(in)
 .include $ROOT/benches/stress.inc
 set wr_singlescale

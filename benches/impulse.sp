@@ -11,7 +11,7 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsrc src 0 pwl(0 0.6 {t_imp} 0.6 {t_imp + 0.1n} {0.6 + imp} {t_imp + 10n} {0.6 + imp} {t_imp + 10.1n} 0.6)
 
 * XSPICE drops trtol to 1. At 3 the impulse figures still meet the accuracy rule at tt, ss and ff
-* (runs/impulse_accuracy_ci.csv), and the run takes a fifth less time; 7 misses it.
+* (runs/impulse_accuracy_ci.csv), and 5 misses it at tt.
 .control
 set xtrtol=3
 save v(xdut.phi1) v(out) v(src) v(in) v(xdut.xcore.a) v(xdut.xcore.b)

@@ -7,11 +7,12 @@ vsrc src 0 0.6
 
 .control
 save i(vdd) i(vpin) v(vdd) v(en) v(xdut.preset)
-tran 0.1n 1.95u 0 0.2n uic
+tran 0.1n 1.25u 0 0.2n uic
 
 * preset release on the transistor sequencer
-* The current is averaged over 1 us from 0.5 us after the release, so a sequencer that never
-* releases the preset prints no figures and its failed measure voids the run.
+* The current is averaged over 50 cycles from 0.3 us after the release, which reads within 0.1 %
+* of later and longer windows (runs/supply_windows.csv). A sequencer that never releases the preset,
+* or releases it too late for the window, prints no figures and voids the run.
 let half = maximum(v(vdd))/2
 let t_release = -1
 meas tran t_en when v(en)=$&half rise=1
@@ -19,8 +20,8 @@ meas tran t_release when v(xdut.preset)=$&half fall=1
 if t_release < 0
   echo "error: the sequencer never released the preset"
 else
-  let t_from = t_release + 0.5u
-  let t_to = t_release + 1.5u
+  let t_from = t_release + 0.3u
+  let t_to = t_release + 0.8u
   meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
   meas tran ipin_avg avg i(vpin) from=$&t_from to=$&t_to
   let release = (t_release - t_en) * 1e6

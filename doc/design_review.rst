@@ -147,8 +147,8 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - blocks CI
      - The single-run impulse of R12, with its accuracy recorded at ss, tt and ff.
      - runs/impulse_accuracy.csv, as R12, and runs/impulse_accuracy_ci.csv on the extracted core
-       with the KLU solver: at CI's trtol 3, at most 0.006 dB, 0.15 % and 0.031 dB from the
-       references
+       with the KLU solver: at CI's trtol 3, at most 0.019 dB, 0.18 % and 0.035 dB from the
+       references on the present core
    * - R18
      - The per-run budgets add up to more than the CI target.
      - blocks CI

@@ -531,18 +531,20 @@ DC levels lower on the shielded core
    every switch now rises on Metal3, so either can move the charge that each switch leaves on its
    floating node.
 
-Stress figure not repeated between two runs of one deck (open)
+Stress figure of a CI run made with the earlier sequencer
    The function bench at ss, 1.26 V, -40 C read a stress margin of -33.4 mV (set by xs2's xmmid)
-   in a signoff sim run at 09:46, and -140.3 mV (set by xs2's xmxc, gate to source) in the CI run
-   of commit e35ee11, whose run.sp, cells.spice, extracted core and event model are the same but
-   for the way the temperature is written. At tt, 1.2 V, 27 C the two read -25.6 and -69.1 mV, while
-   their rejection (30.81 dB) and offset (-11.0 mV) agree. The CI run read -23.5 to -140.3 mV over
-   its 13 points, against -20.6 to -42.7 mV in the CI run of commit d8c577d. The stress figure is
-   the largest pair voltage over the whole run, power-up included, and the event model's Icarus
-   shim runs beside ngspice, which had up to eighteen runs sharing eight cores at the time. Which
-   of the two readings is right, and at what time the CI run's peak falls, has not been probed.
-   The impulse figures of the two views agree (gain 0.067 dB and 6 MHz attenuation 31.10 dB at tt
-   in both), so the difference is confined to the stress figure as far as was compared.
+   in a signoff sim run, and -140.3 mV (set by xs2's xmxc, gate to source) in the CI run of commit
+   e35ee11 on the same deck. At tt, 1.2 V, 27 C the two read -25.6 and -69.1 mV. The cause was not
+   in the simulator. While that CI run was going, a profiling copy of the impulse deck of commit
+   697f1eb was built in the CI run's clone, and its make rewrote the clone's
+   build/scrib_seq_cosim.vvp from the sequencer before clk_en moved to count 15. The clone's file
+   is the same, but for its addresses, as one built from commit 697f1eb. Every function and wake
+   run of that CI run started after the rewrite (the first function run at 11:58, the file at
+   11:56), so their figures are those of the earlier sequencer on the present core. The impulse,
+   hd3 and model runs had started before it. The function bench at trtol 3 in signoff sim, with
+   the present event model, read -25.4 mV at tt, 1.2 V, 27 C and -32.9 mV at ss, 1.26 V, -40 C,
+   beside the -25.6 and -33.4 mV of the trtol 1 runs. Probes are now built in a folder of their
+   own, never inside a clone that a CI run is using.
 
 Switch stress on the extracted core (open)
    The function bench on the extracted core at tt, 1.2 V, 27 C read a stress margin of -164.5 mV,

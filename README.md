@@ -75,11 +75,11 @@ OUT sat between 9.9 mV below and 3.9 mV above IN over the corner points. With IN
 and the preset gates split, A, B and OUT sit lower (OUT 6.2 to 17.4 mV below IN), and which
 coupling sets the level has not been probed (`doc/failures.rst`).
 
-The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the extracted core of
-commit f6987d1 its figures agreed with references at reltol 1e-5 and trtol 1 within 0.006 dB,
-0.15 % and 0.031 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V (`runs/impulse_accuracy_ci.csv`,
-`make accuracy-ci`). That record was not run again on the present core. The bench is one run whose
-impulse comes 2.5 us after EN, with its baseline from the same run.
+The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the present extracted
+core its figures agree with references at reltol 1e-5 and trtol 1 within 0.019 dB, 0.18 % and
+0.035 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V (`runs/impulse_accuracy_ci.csv`,
+`make accuracy-ci`, commit 993a9d6). Trtol 5 misses by 0.59 % in f3db at tt. The bench is one run
+whose impulse comes 2.5 us after EN, with its baseline from the same run.
 
 `doc/response_tt.png` is the magnitude response of the impulse bench at tt, 1.2 V, 27 C on the
 extracted core of commit c553592 (`make response` draws the same as `build/response_tt.png`).
