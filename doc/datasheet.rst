@@ -163,7 +163,7 @@ gated off. A falling EN resets the sequencer at once.
      - 320 ns after bias_en
      - 32 clock cycles, at the start of phase 1
    * - OUT within 1 % of its final value
-     - 0.875 us at tt and at ss, -40 C
+     - 0.856 to 0.945 us, 0.875 us at tt
      - 100 mV held at IN; see the wake-up figure
 
 Characteristics
@@ -172,7 +172,7 @@ Characteristics
 Minimum and maximum are taken over the corner points of the specification (tt, ss and ff, each
 at 1.14 and 1.26 V and at -40 and 85 C) and over the mismatch samples. Typical is tt, 1.2 V, 27 C.
 The view is the extracted core with the bias and clock generator from their schematics, unless a
-row says otherwise. "CI" is the CI run of commit e35ee11, "sim" a signoff sim run of the same
+row says otherwise. "CI" is the CI run of commit 456580a, "sim" a signoff sim run of the same
 bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and at ff, 1.14 V,
 85 C and ss, 1.26 V, -40 C (``make mismatch-corners``).
 
@@ -235,23 +235,23 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      -
      - impulse and function benches, CI
    * - Wake-up to 1 % with 100 mV at IN (us)
+     - 0.856
      - 0.875
-     - 0.875
-     - 0.875
+     - 0.945
      - at most 2
-     - wake bench, sim at tt, 1.2 V, 27 C and ss, 1.14 V, -40 C only
+     - wake bench, CI, with six mismatch samples at tt
    * - Supply current while clocked (mA)
      -
      - 0.339
      -
      - at most 0.5
-     - supply bench, sim; transistor sequencer
+     - supply bench, CI; transistor sequencer
    * - Power-down current, clock static (uA)
      - 0.467
      -
      - 0.514
      - at most 2 at ff, 85 C
-     - powerdown bench, sim at ff, 85 C, 1.14 and 1.26 V; transistor sequencer
+     - powerdown bench, CI at ff, 85 C, 1.14 and 1.26 V; transistor sequencer
    * - Power-down current, clock running (uA)
      - 1.71
      -
@@ -275,7 +275,7 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      - 87.4
      -
      -
-     - noise bench, sim: .noise of the schematic amplifier plus the branches' kT/C, not a
+     - noise bench, CI: .noise of the schematic amplifier plus the branches' kT/C, not a
        periodic noise analysis
    * - Wake-up in a duty-cycled record with the tone at IN (us)
      - 0.79
@@ -288,13 +288,13 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      -
      - 0.188
      - at most 1
-     - model bench at tt, ss and ff, CI (transistor run at trtol 3) and sim (trtol 7)
+     - model bench at tt, ss and ff, CI (transistor run at trtol 7)
 
 The switch stress margin, the one binding row that SCRIB misses, is not a datasheet figure. No
-terminal pair of a switch device should exceed VDD, and in the signoff sim runs and the CI run of
-commit d8c577d the worst pair exceeded it by 21 to 43 mV, mostly at phase edges. The gate-bulk voltage of
-a conducting NMOS whose gate is boosted reaches 1.57 to 1.72 V (IN + VDD), as in every
-bootstrapped switch in a bulk process, and the inverted channel shields its oxide.
+terminal pair of a switch device should exceed VDD, and in the CI run of commit 456580a the worst
+pair exceeded it by 21 to 37 mV, each time at a midpoint device whose gate is phib. The
+gate-bulk voltage of a conducting NMOS whose gate is boosted reaches 1.57 to 1.72 V (IN + VDD),
+as in every bootstrapped switch in a bulk process, and the inverted channel shields its oxide.
 
 
 Images around the clock
@@ -346,13 +346,12 @@ Open items
 
 The rows still open are listed in ``signoff/pending``. In short:
 
-- The switch stress margin is missed (see above), and the CI run of commit e35ee11 read it far
-  lower than signoff sim did on the same deck, which has not been explained.
+- The switch stress margin is missed by 21 to 37 mV (see above).
 - The clock generator's edges reach 131 ps at ss, -40 C against their 100 ps budget.
 - The amplifier misses its time constant and charge residual budgets at two crossings of the
   ranges, and the drawn switch's resistance reads 1.70 kohm at ss, 1.14 V, -40 C against
   1.5 kohm, while every whole-circuit row at those corners is met.
 - signoff's LVS of the core cannot read the kit's isolbox, so the core's LVS stands on
   ``make core-lvs``.
-- CI takes longer than its budget on the present machine.
+- CI takes 102 minutes on 8 cores, over its budget of 80.
 - The fully differential variant and the fourth-order cascade are not built.

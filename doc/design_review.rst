@@ -218,9 +218,10 @@ and view.
        preset cycles with the phases running.
      - rtl/tb_scrib_seq.sv and the logic bench; function bench on the drawn core of commit
        697f1eb with only the sequencer changed: stress margin -29.3 to -25.2 mV at tt, 1.2 V,
-       27 C and -42.7 to -32.8 mV at ss, 1.26 V, -40 C; on the present core signoff sim reads
-       -25.6 and -33.4 mV there, while the CI run of commit e35ee11 read -69.1 and -140.3 mV at
-       those points on the same decks, which has not been explained; switch_stress stays pending.
+       27 C and -42.7 to -32.8 mV at ss, 1.26 V, -40 C. On the present core signoff sim reads
+       -25.6 and -33.4 mV there, and the function runs of the CI run of commit e35ee11, whose
+       event model had been rebuilt from the earlier sequencer, read -69.1 and -140.3 mV;
+       switch_stress stays pending.
    * - R24
      - The preset gates read 10.9 kohm at tt and 74.8 kohm at ss, -40 C, 1.14 V, not the
        5 kohm of their comment, and C1 dragged A from 0.70 to 0.92 V as OUT came up.
@@ -285,7 +286,7 @@ and view.
      - model error up to half its 1 dB
      - Node capacitances and couplings come from one .op and .ac of the extracted core at each
        corner.
-     - model row at tt, ss and ff (errors of 0.037 to 0.102 dB in the CI run of commit e35ee11).
+     - model row at tt, ss and ff (errors of 0.008 to 0.188 dB in the CI run of commit 456580a).
    * - R33
      - With a tone at IN, OUT never stays within 1 % of a final value, so the duty-cycle record
        had no settling figure.

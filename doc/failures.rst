@@ -343,7 +343,7 @@ Time reversal in the Icarus shim at reltol 1e-5
    message came in about 22 runs at reltol 3e-5 and above, and CI runs at 1e-4. Should one come in
    CI, that run fails rather than reads.
 
-Benches over their CPU budgets (open) and CI over 60 minutes
+Benches over their CPU budgets and CI over its time (open)
    At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
    with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
    transistors, which the bench keeps because their current and the preset's release are part of
@@ -353,11 +353,11 @@ Benches over their CPU budgets (open) and CI over 60 minutes
    against 5, supply 8.6 against 4), 463 CPU minutes in all, and the run took 64.5 minutes on 8
    cores against 60. The impulse, function and hd3 benches pay for trtol 1, which the accuracy
    record needs. On the machine of the CI run of commit e35ee11 every whole-circuit run took
-   about twice the CPU time of the CI run of commit d8c577d for the same design (an impulse run at
-   tt about 17 minutes, a function run about 17), and that CI run did not finish within its
-   session. The model bench's transistor run now takes trtol 7, which saves a third of it. The
-   settings that would halve every run (chgtol 1e-13 in runs/tolerance_check.csv) missed the
-   accuracy rule on the schematic and have not been recorded on the drawn core.
+   longer than in the CI run of commit d8c577d, with up to eighteen runs sharing eight cores, and
+   that CI run was stopped before it finished. The model bench's transistor run now takes
+   trtol 7, which saves a third of it. The settings that would halve every run (chgtol 1e-13 in
+   runs/tolerance_check.csv) missed the accuracy rule on the schematic and have not been
+   recorded on the drawn core.
 
    ngspice solves with Sparse 1.3 unless told otherwise. With KLU (the configuration's `klu`
    option) a pair of 0.6 us function runs started together took 61 s against 72 s with the same
@@ -401,6 +401,23 @@ Benches over their CPU budgets (open) and CI over 60 minutes
    ff. These stay open. The CI run of commit d8c577d, with the shielded phase bus, took 3247 s
    (54.1 minutes) with 380 CPU minutes: impulse 7.5 to 8.5 minutes at tt, function 6.6 to 7.9,
    wake 4.5 to 5.7, hd3 7.6, supply 8.6 and powerdown 0.8 at ff, within its 1.
+
+   The landing CI run of commit 387f829 took 6258 s. On the machine of the CI run of commit 456580a
+   an impulse run took 13.0 to 17.8 CPU minutes with eight runs going, against 7.5 to 8.5 in the CI
+   run of commit d8c577d, and three more cuts were tried. The impulse bench at trtol 5 misses the
+   accuracy rule at tt by 0.59 % in f3db and 0.08 dB in the 6 MHz attenuation
+   (runs/impulse_accuracy_ci.csv, now on the present core), so it stays at trtol 3. The function
+   bench now runs at trtol 3. Its rejection moves by under 0.01 dB and its stress margin by at most
+   0.52 mV, toward less stress, at tt, ss and ff (runs/function_accuracy.csv, make function-
+   accuracy), and with each point's two runs side by side it took 20 to 25 % less CPU. The stress
+   row is missed by more than 20 mV at every point, so its verdict does not turn on that half
+   millivolt. The supply bench averages the current over 50 cycles from 0.3 us after the release
+   instead of 100 cycles from 0.5 us. That reads 0.3388 mA against 0.33867 to 0.33895 mA over four
+   later and longer windows (runs/supply_windows.csv, make supply-windows), and the run ends at 1.25
+   us instead of 1.95 us. The CI run of commit 456580a then took 6146 s, with 5374 s for the whole-
+   circuit rows (683 CPU minutes of ngspice, 7.6 cores' worth), 692 s for its three faults and about
+   80 s for the rest. No further cut is known that keeps the figures' accuracy, so CI stays over its
+   80 minutes.
 
 Drawn core (scrib_core)
 -----------------------

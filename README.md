@@ -34,40 +34,41 @@ integrates SCRIB is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from the CI run of this version, `.ci/run` on a clean clone of commit
-e35ee11 (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
+456580a (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
 unless a row names another run. Their view is the extracted core: the core's amplifier, switches,
 capacitor array and preset switches as drawn, with Magic's wiring capacitance (`make extract`), and
 the bias and clock generator from their schematics. The impulse, function, wake and hd3 benches run
 the sequencer as an event model of its gate netlist (ngspice's d_cosim with Icarus), and the supply
 and powerdown benches run its transistors. signoff prints "met on the schematic" for these rows
 because the bias, clock generator and sequencer have no layout. The simulator runs at reltol 1e-4
-with trapezoidal steps and the KLU solver, the impulse bench at trtol 3 and the function and hd3
-benches at trtol 1. The specification's limits are in `signoff/scrib.limits.toml`, and rows still
-open are in `signoff/pending`.
+with trapezoidal steps and the KLU solver, the impulse and function benches at trtol 3, the wake
+bench and the model bench's transistor run at trtol 7 and the hd3 bench at trtol 1. The
+specification's limits are in `signoff/scrib.limits.toml`, and rows still open are in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss and ff | Run and view |
 |---|---|---|---|---|
-| Gain at 10 kHz (dB) | -0.5 to 0.5 | -0.02 to 0.17 | -0.10 to 0.18 | CI run of commit e35ee11, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
+| Gain at 10 kHz (dB) | -0.5 to 0.5 | -0.02 to 0.17 | -0.10 to 0.18 | CI run of commit 456580a, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
 | -3 dB frequency (MHz) | 0.92 to 1.08 | 0.988 to 1.014 | 0.967 to 1.038 | same |
 | Attenuation at 6 MHz (dB) | at least 28 | 31.02 to 31.09 | 30.40 to 31.64 | same |
 | Attenuation at 20 and 40 MHz (dB) | printed | 51.7 to 51.8, 58.4 to 59.3 | 51.1 to 52.4, 58.1 to 59.2 | same |
 | Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.041 to 0.084 | 0.048 to 0.132 | same |
 | V(A) - V(IN), V(B) - V(IN), V(OUT) - V(IN) (mV) | printed | -8.2 to -2.3, -14.9 to -7.1, -13.6 to -8.2 | -13.7 to -1.7, -23.0 to -6.4, -17.4 to -6.2 | same |
-| Gain, -3 dB, attenuation under mismatch | as above | 0.04 to 0.07 dB, 0.989 to 1.001 MHz, 31.01 to 31.11 dB | ff 1.14 V 85 C: 0.02 to 0.11 dB, 1.030 to 1.040 MHz, 30.39 to 30.52 dB; ss 1.26 V -40 C: -0.03 to 0.04 dB, 0.967 to 0.976 MHz, 31.47 to 31.58 dB | CI run of commit e35ee11, 10 samples at tt; `make mismatch-corners` (commit c34147d), 10 samples at each of the two other points; extracted core |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.79 to 30.82; 30.81 at 1.2 V, 27 C | 30.17 to 31.35 | CI run of commit e35ee11, function bench, all 13 points; extracted core |
+| Gain, -3 dB, attenuation under mismatch | as above | 0.01 to 0.07 dB, 0.989 to 1.001 MHz, 31.01 to 31.11 dB | ff 1.14 V 85 C: 0.02 to 0.11 dB, 1.030 to 1.040 MHz, 30.39 to 30.52 dB; ss 1.26 V -40 C: -0.03 to 0.04 dB, 0.967 to 0.976 MHz, 31.47 to 31.58 dB | CI run of commit 456580a, 10 samples at tt; `make mismatch-corners` (commit c34147d), 10 samples at each of the two other points; extracted core |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.79 to 30.83; 30.81 at 1.2 V, 27 C | 30.17 to 31.35 | CI run of commit 456580a, function bench, all 13 points; extracted core |
 | Output DC offset, OUT - IN (mV) | printed | -13.5 to -7.6; -11.0 at 1.2 V, 27 C | -17.3 to -5.5 | same |
-| Switch stress margin (mV) | at least 0 | -109.5 to -37.6, and -69.1 at 1.2 V, 27 C, in CI; -25.6 at 1.2 V, 27 C in signoff sim | -140.3 to -23.5 in CI; -33.4 at ss, 1.26 V, -40 C in signoff sim | same, and signoff sim runs of the same deck (missed, on the pending list, and not repeated between the two) |
-| Gate-bulk maximum of boosted NMOS (V) | printed | 1.60 to 1.69 | 1.57 to 1.72 | CI run of commit e35ee11, function bench |
-| Wake-up to 1 % (us) | at most 2 | 0.875 at 1.2 V, 27 C | 0.875 at ss, 1.14 V, -40 C | signoff sim of the wake bench; extracted core of commit c553592 |
-| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | signoff sim of the supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
-| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.514 (ff, 85 C, 1.14 and 1.26 V) | signoff sim of the powerdown bench; extracted core, transistor sequencer |
+| Switch stress margin (mV) | at least 0 | -30.6 to -22.7; -25.4 at 1.2 V, 27 C | -36.7 to -20.8 | same (missed, on the pending list) |
+| Gate-bulk maximum of boosted NMOS (V) | printed | 1.60 to 1.69 | 1.57 to 1.72 | same |
+| Wake-up to 1 % (us) | at most 2 | 0.875 to 0.885 | 0.856 to 0.945 | CI run of commit 456580a, wake bench, 12 points, and 0.875 to 0.885 over 6 mismatch samples at tt; extracted core |
+| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | CI run of commit 456580a, supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
+| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.514 (ff, 85 C, 1.14 and 1.26 V) | CI run of commit 456580a, powerdown bench; extracted core, transistor sequencer |
 | Power-down current with CLK running (uA) | printed | | 1.71 to 1.90 (ff, 85 C) | same |
-| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.01 | | CI run of commit e35ee11, hd3 bench, one period; extracted core |
-| Output noise, estimate (uVrms) | none (stretch) | 87.4 (amplifier 63.5, kT/C 59.9) | | signoff sim of the noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
-| Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.037; 0.188 | 0.046 and 0.102; 0.008 and 0.058 (ss, ff) | CI run of commit e35ee11, model bench with its transistor impulse run at trtol 3; then signoff sim of the present bench at trtol 7; model against the extracted core |
+| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.01 | | CI run of commit 456580a, hd3 bench, one period; extracted core |
+| Output noise, estimate (uVrms) | none (stretch) | 87.4 (amplifier 63.5, kT/C 59.9) | | CI run of commit 456580a, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
+| Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.188 | 0.008 (ss), 0.058 (ff) | CI run of commit 456580a, model bench with its transistor impulse run at trtol 7; model against the extracted core |
 | Model's attenuation at 6 and 40 MHz (dB) | 40 MHz at least 55 (stretch) | 31.06, 58.7 | 31.54 and 59.1 (ss), 30.50 and 58.2 (ff) | same; model |
-| Logic bench failures | 0 | 0 | | signoff sim of the logic bench; RTL and model in Icarus |
-| Flow violations, worst slack (ns) | 0, at least 0 | 0, 0.179 (hold at the fast corner) | | signoff sim of the flow bench; the kit's OpenROAD flow, slow and fast corners, 5 % derate |
+| Logic bench failures | 0 | 0 | | CI run of commit 456580a, logic bench; RTL and model in Icarus |
+| Flow violations, worst slack (ns) | 0, at least 0 | 0, 0.179 (hold at the fast corner) | | CI run of commit 456580a, flow bench; the kit's OpenROAD flow, slow and fast corners, 5 % derate |
 
 The output level is set by the charge that each switch leaves on the floating nodes when it turns
 off and by the amplifier's offset from B to OUT. On the drawn core of the CI run of commit d8c577d,
@@ -79,42 +80,38 @@ The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the 
 core its figures agree with references at reltol 1e-5 and trtol 1 within 0.019 dB, 0.18 % and
 0.035 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V (`runs/impulse_accuracy_ci.csv`,
 `make accuracy-ci`, commit 993a9d6). Trtol 5 misses by 0.59 % in f3db at tt. The bench is one run
-whose impulse comes 2.5 us after EN, with its baseline from the same run.
+whose impulse comes 2.5 us after EN, with its baseline from the same run. The function bench also
+runs at trtol 3, where its rejection and stress margin lie within 0.01 dB and 0.52 mV of runs at
+trtol 1 at the same three points (`runs/function_accuracy.csv`, `make function-accuracy`).
 
 `doc/response_tt.png` is the magnitude response of the impulse bench at tt, 1.2 V, 27 C on the
 extracted core of commit c553592 (`make response` draws the same as `build/response_tt.png`).
 
 ### Simulation time
 
-One ngspice thread a run. The CPU time of each whole-circuit run on this session's machine was
-about twice that of the CI run of commit d8c577d for the same design. An impulse run at tt took
-about 17 CPU minutes against 7.5 to 8.5, and the first microsecond of the impulse deck took 183 s
-of CPU on the design of commit 697f1eb and 179 s on this one (a probe copy of the deck, run
-outside CI). The table gives the budget of the architecture, the CI run of commit d8c577d, and
-this session's figures.
+One ngspice thread a run. The table gives the architecture's budget for one run at tt, the CI run
+of commit d8c577d, and the CI run of commit 456580a. The two CI runs ran on machines of different
+speed.
 
-| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit d8c577d (min) | This session (CPU min) |
+| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit d8c577d (min a run) | CI run of commit 456580a (min a run) |
 |---|---|---|---|
-| impulse | 9 | 7.5 to 8.5 at tt | about 17 at tt |
-| function | 3.5 | 7.0 to 7.8 at tt | about 17 |
-| wake | 3.5 | 4.5 to 4.8 at tt | not measured |
-| hd3 (one period) | 5 | 7.6 | about 17 |
-| supply | 4 | 8.6 | about 15 |
-| powerdown (three clock states) | 1 | 0.8 at ff | about 1.5 at ff |
+| impulse | 9 | 7.5 to 8.5 at tt | 13.0 to 17.8 (22 runs) |
+| function | 3.5 | 7.0 to 7.8 at tt | 8.8 to 11.1 at trtol 3 (13 runs) |
+| wake | 3.5 | 4.5 to 4.8 at tt | 7.1 to 10.1 (18 runs) |
+| hd3 (one period) | 5 | 7.6 | 14.0 |
+| supply | 4 | 8.6 | 7.4, over 50 cycles |
+| powerdown (three clock states) | 1 | 0.8 at ff | 1.3 at ff |
 | noise | 1 | 0.0003 | under 0.1 |
-| stability (core alone) | 1 | under 0.1 for all 12 | under 0.1 |
-| model (block runs, model and a transistor impulse run) | 10 | not built | about 13, 18 with its impulse run at trtol 3 |
+| stability (core alone) | 1 | under 0.1 for all 12 | under 0.1 for all 12 |
+| model (block runs, model and a transistor impulse run at trtol 7) | 10 | not built | 11.3 to 13.4 for the transistor run |
 | logic | none | not built | under 0.1 |
 | flow | none | not built | about 1.5 |
 
-The CI run of commit e35ee11 started at 10:24 and was still in the function and wake benches of
-the whole-circuit configuration when this session ended at 13:12, after the impulse, hd3 and model
-benches had finished. For its first 76 minutes it shared the eight cores with ten record runs of
-`make mismatch-corners`, so its wall clock says little. Counted from the CPU times above, the whole
-circuit's configuration needs about 870 CPU minutes on this machine, which is about 110 minutes on
-eight cores before the faults and the core's configuration, against CI's limit of 120 and the 80
-that this step allows. The CI run of commit d8c577d took 54.1 minutes with 380 CPU minutes of
-ngspice. This stands on the pending list as `run_time`.
+The CI run of commit 456580a took 6146 s (102 minutes), of which the whole-circuit rows took
+5374 s with 683 CPU minutes of ngspice, the whole-circuit configuration's three faults 692 s, and
+installing, `make test`, `make extract` and the core's configuration about 80 s. The CI run of
+commit d8c577d took 54.1 minutes with 380 CPU minutes. CI is over the architecture's ceiling of
+80 minutes on this machine, and this stands on the pending list as `run_time`.
 
 ## Set-up and use
 
@@ -163,6 +160,7 @@ is listed in `signoff/pending`, which CI prints.
 | `model-parameters`, `model-sweep`, `model-duty`, `model-hd3` | the real-number model's parameters from block runs, its magnitude sweep with the images around fs, its duty-cycle record and its long HD3 record |
 | `wake-plot` | the wake-up waveform of the datasheet |
 | `accuracy`, `accuracy-ci` | the impulse figures against references at reltol 1e-5, on the schematic core and on the extracted core |
+| `function-accuracy`, `supply-windows` | the function bench at trtol 3 against trtol 1, and the supply bench's averaging window against later and longer ones |
 | `mismatch-corners` | ten mismatch samples of the impulse bench at ff 1.14 V 85 C and at ss 1.26 V -40 C |
 | `input-range` | the range of IN over which OUT follows B within 10 mV, at tt, ss and ff |
 | `crossings` | each block's bench at the crossings of the specification's ranges |
@@ -199,15 +197,12 @@ comes off the first step's capacitors (`make compensate-extracted`,
 and C1 2195.1 fF.
 
 The core has its own configuration, `signoff/scrib_core.toml`, with the stability row on the
-extracted core. In the CI run of commit d8c577d it passed DRC, extraction, the stability row and
-its planted layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool. The
-CI run of commit e35ee11 did not reach this configuration within the session. On the present
-drawing signoff's DRC of the core was clean, the layout fault was caught by `make core-lvs` on a
-patched copy, and the stability row was run through signoff sim.
+extracted core. In the CI run of commit 456580a it passed DRC, extraction, the stability row and
+its planted layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool.
 
 | Figure | Limit | Extracted core | Run |
 |---|---|---|---|
-| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 4.5e-9 | signoff sim of the stability bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
+| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 2.4e-8 | CI run of commit 456580a, stability bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
 | 1 dB bandwidth of OUT against B (MHz) | printed | 38 to 122 | same |
 
 ## Layout of the repository
