@@ -7,7 +7,8 @@ export TMPDIR ?= /tmp
 
 .PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long \
 	hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share mismatch-corners \
-	input-range supply-windows function-accuracy wake-plot layout layout-picture core-lvs extract couplings model-parameters model-sweep model-duty \
+	input-range supply-windows function-accuracy wake-plot layout layout-picture core-lvs extract couplings \
+	model-parameters model-sweep model-duty \
 	model-hd3 flow clean
 
 all: netlists extract

@@ -408,16 +408,16 @@ Benches over their CPU budgets and CI over its time (open)
    accuracy rule at tt by 0.59 % in f3db and 0.08 dB in the 6 MHz attenuation
    (runs/impulse_accuracy_ci.csv, now on the present core), so it stays at trtol 3. The function
    bench now runs at trtol 3. Its rejection moves by under 0.01 dB and its stress margin by at most
-   0.52 mV, toward less stress, at tt, ss and ff (runs/function_accuracy.csv, make function-
-   accuracy), and with each point's two runs side by side it took 20 to 25 % less CPU. The stress
-   row is missed by more than 20 mV at every point, so its verdict does not turn on that half
-   millivolt. The supply bench averages the current over 50 cycles from 0.3 us after the release
-   instead of 100 cycles from 0.5 us. That reads 0.3388 mA against 0.33867 to 0.33895 mA over four
-   later and longer windows (runs/supply_windows.csv, make supply-windows), and the run ends at 1.25
-   us instead of 1.95 us. The CI run of commit 456580a then took 6146 s, with 5374 s for the whole-
-   circuit rows (683 CPU minutes of ngspice, 7.6 cores' worth), 692 s for its three faults and about
-   80 s for the rest. No further cut is known that keeps the figures' accuracy, so CI stays over its
-   80 minutes.
+   0.52 mV, toward less stress, at tt, ss and ff (runs/function_accuracy.csv, make
+   function-accuracy), and with each point's two runs side by side it took 22 to 25 % less CPU. The
+   stress row is missed by more than 20 mV at every point, so its verdict does not turn on that
+   half millivolt. The supply bench averages the current over 50 cycles from 0.3 us after the
+   release instead of 100 cycles from 0.5 us. That reads 0.3388 mA against 0.33867 to 0.33895 mA
+   over four later and longer windows (runs/supply_windows.csv, make supply-windows), and the run
+   ends at 1.25 us instead of 1.95 us. The CI run of commit 456580a then took 6146 s, with 5374 s
+   for the whole-circuit rows (683 CPU minutes of ngspice, 7.6 cores' worth), 692 s for its three
+   faults and about 80 s for the rest. No further cut is known that keeps the figures' accuracy, so
+   CI stays over its 80 minutes.
 
 Drawn core (scrib_core)
 -----------------------
@@ -560,8 +560,9 @@ Stress figure of a CI run made with the earlier sequencer
    11:56), so their figures are those of the earlier sequencer on the present core. The impulse,
    hd3 and model runs had started before it. The function bench at trtol 3 in signoff sim, with
    the present event model, read -25.4 mV at tt, 1.2 V, 27 C and -32.9 mV at ss, 1.26 V, -40 C,
-   beside the -25.6 and -33.4 mV of the trtol 1 runs. Probes are now built in a folder of their
-   own, never inside a clone that a CI run is using.
+   beside the -25.6 and -33.4 mV of the trtol 1 runs, and the CI run of commit 456580a read -20.8
+   to -36.7 mV over its 13 points. Probes are now built in a folder of their own, never inside a
+   clone that a CI run is using.
 
 Switch stress on the extracted core (open)
    The function bench on the extracted core at tt, 1.2 V, 27 C read a stress margin of -164.5 mV,
