@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long \
 	hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share mismatch-corners \
-	input-range supply-windows function-accuracy wake-plot layout layout-picture core-lvs extract couplings \
+	input-range supply-windows function-accuracy settings-check transistor-run wake-plot layout layout-picture core-lvs extract couplings \
 	model-parameters model-sweep model-duty \
 	model-hd3 flow clean
 
@@ -132,6 +132,15 @@ function-accuracy: netlists extract
 # the supply bench's averaging window against later and longer ones, at tt
 supply-windows: netlists extract
 	$(PYTHON) -m scrib.records supply_windows
+
+# the function, wake, hd3 and supply benches at CI's chgtol and largest step, against those of the
+# CI run of commit 456580a
+settings-check: netlists extract
+	$(PYTHON) -m scrib.records settings_check
+
+# the model bench's transistor impulse run against the impulse bench, at tt, ss and ff
+transistor-run: netlists extract
+	$(PYTHON) -m scrib.records transistor_run
 
 # drawn core: GDS and LVS netlist under build/
 KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout

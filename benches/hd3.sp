@@ -5,6 +5,8 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsrc src 0 sin(0.6 0.1 390.625k)
 
+* The largest step stays 0.2 ns: at 0.5 ns HD3 reads 0.14 dB lower, where the configuration's
+* chgtol 1e-13 alone moves it by 0.03 dB (runs/settings_check.csv).
 .control
 save v(xdut.phi1) v(out)
 set wr_singlescale

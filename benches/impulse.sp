@@ -10,6 +10,12 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsrc src 0 pwl(0 0.6 {t_imp} 0.6 {t_imp + 0.1n} {0.6 + imp} {t_imp + 10n} {0.6 + imp} {t_imp + 10.1n} 0.6)
 
+* ngspice's default charge tolerance, 1e-14, in place of the configuration's 1e-13: the branch
+* capacitors hold about 3e-14 C, so at 1e-13 their steps are no longer set by reltol, and the
+* impulse figures miss the accuracy rule at tt (runs/impulse_accuracy_ci.csv). This line comes
+* after the configuration's and overrides it.
+.option chgtol=1e-14
+
 * XSPICE drops trtol to 1. At 3 the impulse figures still meet the accuracy rule at tt, ss and ff
 * (runs/impulse_accuracy_ci.csv), and 5 misses it at tt.
 .control

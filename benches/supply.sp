@@ -5,9 +5,11 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsrc src 0 0.6
 
+* With the configuration's chgtol 1e-13 and a 0.5 ns largest step the current reads 0.16 % above
+* that of chgtol 1e-14 and 0.2 ns (runs/settings_check.csv).
 .control
 save i(vdd) i(vpin) v(vdd) v(en) v(xdut.preset)
-tran 0.1n 1.25u 0 0.2n uic
+tran 0.1n 1.25u 0 0.5n uic
 
 * preset release on the transistor sequencer
 * The current is averaged over 50 cycles from 0.3 us after the release, which reads within 0.1 %

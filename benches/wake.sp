@@ -15,13 +15,15 @@ vsrc src 0 pwl(0 {0.6 + held} {t_return} {0.6 + held} {t_return + 0.1n} 0.6)
 
 * XSPICE drops trtol to 1 in a circuit with event-driven devices. The settling time moves by one
 * clock period at trtol 7 and the run takes two thirds of the time, so 7 is restored here. The
-* transfer figures need trtol 1 (runs/impulse_accuracy.csv).
+* transfer figures need trtol 1 (runs/impulse_accuracy.csv). With the configuration's chgtol 1e-13
+* and a 0.5 ns largest step, the settling time at tt is that of chgtol 1e-14 and 0.2 ns, with
+* under half the timepoints (runs/settings_check.csv).
 .control
 set xtrtol=7
 save v(xdut.phi1) v(out) v(en) v(src)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 4.3u 0 0.2n uic
+tran 0.1n 4.3u 0 0.5n uic
 wrdata wake.txt v(xdut.phi1) v(out) v(en) v(src)
 rusage time
 .endc

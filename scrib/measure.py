@@ -59,8 +59,8 @@ def f3db(response, sample_rate, reference_hz=10e3, points=2000):
     return 0.5 * (low + high)
 
 
-def impulse_figures(response, sample_rate, amplitude, ring_window=(2e-6, 3e-6), record_min=3e-6):
-    """Figures of the impulse bench from the baseline-subtracted output samples.
+def transfer_figures(response, sample_rate, amplitude, record_min=3e-6):
+    """Gain, -3 dB frequency and attenuations from the baseline-subtracted output samples.
 
     response[0] is the first sample after the input impulse. amplitude is the
     input step in volts held for one sample.
@@ -73,19 +73,26 @@ def impulse_figures(response, sample_rate, amplitude, ring_window=(2e-6, 3e-6), 
             f"record of {samples.size / sample_rate * 1e6:.2f} us is shorter than {record_min * 1e6:.2f} us")
     h = samples / amplitude
     gain_10k = gain_db(h, 10e3, sample_rate)
-    peak = np.max(np.abs(h))
-    start, stop = (int(round(t * sample_rate)) for t in ring_window)
-    tail = h[start:stop]
-    if tail.size < stop - start:
-        raise MeasurementError("record ends before the ring window")
     return {
         "gain_10k_db": gain_10k,
         "f3db_mhz": f3db(h, sample_rate) / 1e6,
         "atten_6m_db": gain_10k - gain_db(h, 6e6, sample_rate),
         "atten_20m_db": gain_10k - gain_db(h, 20e6, sample_rate),
         "atten_40m_db": gain_10k - gain_db(h, 40e6, sample_rate),
-        "ring_pct": 100 * np.max(np.abs(tail)) / peak,
     }
+
+
+def impulse_figures(response, sample_rate, amplitude, ring_window=(2e-6, 3e-6), record_min=3e-6):
+    """Figures of the impulse bench: those of transfer_figures() and the ring, the largest sample in
+    ring_window after the impulse against the peak."""
+    figures = transfer_figures(response, sample_rate, amplitude, record_min)
+    h = _finite_array(response, "impulse response") / amplitude
+    start, stop = (int(round(t * sample_rate)) for t in ring_window)
+    tail = h[start:stop]
+    if tail.size < stop - start:
+        raise MeasurementError("record ends before the ring window")
+    figures["ring_pct"] = 100 * np.max(np.abs(tail)) / np.max(np.abs(h))
+    return figures
 
 
 def crossings(time, signal, level, rising=True):

@@ -312,3 +312,17 @@ def test_truncated_input_range_record_fails(tmp_path):
     input_range_record(tmp_path, 0.3, 0.9, stop=9e-6)
     with pytest.raises(MeasurementError):
         post.input_range(tmp_path)
+
+
+def test_transfer_figures_of_a_two_microsecond_record():
+    # the model bench's transistor run ends 2 us after the impulse; its transfer figures lie within
+    # 0.01 dB (0.03 dB at 40 MHz) and 0.1 % of those of the 10 us record, and a record shorter than
+    # asked for fails
+    full = measure.impulse_figures(0.2 * biquad(), FS, 0.2)
+    short = measure.transfer_figures(0.2 * biquad(length=200), FS, 0.2, record_min=1.95e-6)
+    for name in ("gain_10k_db", "atten_6m_db"):
+        assert short[name] == pytest.approx(full[name], abs=0.01)
+    assert short["atten_40m_db"] == pytest.approx(full["atten_40m_db"], abs=0.03)
+    assert short["f3db_mhz"] == pytest.approx(full["f3db_mhz"], rel=1e-3)
+    with pytest.raises(MeasurementError):
+        measure.transfer_figures(0.2 * biquad(length=150), FS, 0.2, record_min=1.95e-6)
