@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all deps netlists response test logic-test signoff blocks tables compensate compensate-extracted hd3-long \
 	hd3-reference baseline-check tolerance-check crossings accuracy accuracy-ci sequencer-share mismatch-corners \
-	input-range supply-windows function-accuracy settings-check transistor-run wake-plot layout layout-picture core-lvs extract couplings \
+	input-range supply-windows function-accuracy settings-check step-profile transistor-run wake-plot layout layout-picture core-lvs extract couplings \
 	model-parameters model-sweep model-duty \
 	model-hd3 flow clean
 
@@ -137,6 +137,10 @@ supply-windows: netlists extract
 # CI run of commit 456580a
 settings-check: netlists extract
 	$(PYTHON) -m scrib.records settings_check
+
+# where the timepoints of a clock period fall, at the impulse deck's chgtol and at the configuration's
+step-profile: netlists extract
+	$(PYTHON) -m scrib.records step_profile
 
 # the model bench's transistor impulse run against the impulse bench, at tt, ss and ff
 transistor-run: netlists extract

@@ -172,7 +172,7 @@ Characteristics
 Minimum and maximum are taken over the corner points of the specification (tt, ss and ff, each
 at 1.14 and 1.26 V and at -40 and 85 C) and over the mismatch samples. Typical is tt, 1.2 V, 27 C.
 The view is the extracted core with the bias and clock generator from their schematics, unless a
-row says otherwise. "CI" is the CI run of commit 456580a, "sim" a signoff sim run of the same
+row says otherwise. "CI" is the CI run of commit 1fefe42, "sim" a signoff sim run of the same
 bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and at ff, 1.14 V,
 85 C and ss, 1.26 V, -40 C (``make mismatch-corners``).
 
@@ -230,8 +230,8 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      - function bench, CI
    * - Output offset, OUT - IN (mV)
      - -17.4
-     - -11.0
-     - -5.5
+     - -10.8
+     - -5.4
      -
      - impulse and function benches, CI
    * - Wake-up to 1 % with 100 mV at IN (us)
@@ -249,15 +249,16 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
    * - Power-down current, clock static (uA)
      - 0.467
      -
-     - 0.514
+     - 0.513
      - at most 2 at ff, 85 C
      - powerdown bench, CI at ff, 85 C, 1.14 and 1.26 V; transistor sequencer
    * - Power-down current, clock running (uA)
-     - 1.71
+     - 1.49
      -
-     - 1.90
+     - 1.78
      -
-     - same
+     - same; 1.71 to 1.90 at chgtol 1e-14 in the CI run of commit 456580a, so the figure
+       carries about 0.2 uA of simulator error
    * - HD3, 200 mVpp at 390.625 kHz (dBc)
      -
      - 55.0
@@ -284,15 +285,16 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      -
      - ``make model-duty``, 20 wake-ups; model
    * - Model's 6 MHz attenuation less the transistors' (dB)
-     - 0.008
+     - 0.013
      -
-     - 0.188
+     - 0.294
      - at most 1
-     - model bench at tt, ss and ff, CI (transistor run at trtol 7)
+     - model bench at tt, ss and ff, CI (transistor run at trtol 7 and chgtol 1e-13, within
+       0.34 dB of the impulse bench, runs/transistor_run.csv)
 
 The switch stress margin, the one binding row that SCRIB misses, is not a datasheet figure. No
-terminal pair of a switch device should exceed VDD, and in the CI run of commit 456580a the worst
-pair exceeded it by 21 to 37 mV, each time at a midpoint device whose gate is phib. The
+terminal pair of a switch device should exceed VDD, and in the CI run of commit 1fefe42 the worst
+pair exceeded it by 19.5 to 34.7 mV, each time at a midpoint device whose gate is phib. The
 gate-bulk voltage of a conducting NMOS whose gate is boosted reaches 1.57 to 1.72 V (IN + VDD),
 as in every bootstrapped switch in a bulk process, and the inverted channel shields its oxide.
 

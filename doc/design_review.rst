@@ -147,15 +147,16 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - blocks CI
      - The single-run impulse of R12, with its accuracy recorded at ss, tt and ff.
      - runs/impulse_accuracy.csv, as R12, and runs/impulse_accuracy_ci.csv on the extracted core
-       with the KLU solver: at CI's trtol 3, at most 0.019 dB, 0.18 % and 0.035 dB from the
-       references on the present core
+       with the KLU solver: at CI's trtol 3 and the deck's own chgtol 1e-14, at most 0.019 dB,
+       0.18 % and 0.035 dB from the references on the present core
    * - R18
      - The per-run budgets add up to more than the CI target.
      - blocks CI
      - Recounted at about 390 CPU minutes at the budgets, and the layout fault is aimed at LVS.
-     - Each bench's CPU time and CI's wall clock in the README: the CI run of commit d8c577d took
-       380 CPU minutes of ngspice analysis and 54.1 minutes on 8 cores. The function, wake, hd3
-       and supply benches are over their CPU budgets, and run_time stands on the pending list
+     - Each bench's CPU time and CI's wall clock in the README: the CI run of commit 1fefe42 took
+       447 CPU minutes of ngspice analysis and 62 minutes on 8 cores, within the ceiling of 80.
+       The impulse, function, wake, hd3 and supply benches are over their CPU budgets at tt, and
+       bench_budgets stands on the pending list
    * - R19
      - With the event model in the long benches, a transistor sequencer that never releases the
        preset would pass every row.
@@ -286,7 +287,8 @@ and view.
      - model error up to half its 1 dB
      - Node capacitances and couplings come from one .op and .ac of the extracted core at each
        corner.
-     - model row at tt, ss and ff (errors of 0.008 to 0.188 dB in the CI run of commit 456580a).
+     - model row at tt, ss and ff (errors of 0.013 to 0.294 dB in the CI run of commit 1fefe42,
+       whose transistor run lies within 0.34 dB of the impulse bench, runs/transistor_run.csv).
    * - R33
      - With a tone at IN, OUT never stays within 1 % of a final value, so the duty-cycle record
        had no settling figure.

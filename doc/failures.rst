@@ -343,7 +343,7 @@ Time reversal in the Icarus shim at reltol 1e-5
    message came in about 22 runs at reltol 3e-5 and above, and CI runs at 1e-4. Should one come in
    CI, that run fails rather than reads.
 
-Benches over their CPU budgets and CI over its time (open)
+Benches over their CPU budgets (open) and CI over its time
    At tt the supply bench took 7.9 CPU minutes against 4, and the wake bench 7.9 against 3.5,
    with six to eight runs going on the machine. Four fifths of a supply run go to the sequencer's
    transistors, which the bench keeps because their current and the preset's release are part of
@@ -418,6 +418,39 @@ Benches over their CPU budgets and CI over its time (open)
    for the whole-circuit rows (683 CPU minutes of ngspice, 7.6 cores' worth), 692 s for its three
    faults and about 80 s for the rest. No further cut is known that keeps the figures' accuracy, so
    CI stays over its 80 minutes.
+
+   The doubling was the machine's, not the design's: run alone on this machine, the first
+   microsecond of the impulse deck at tt, 1.14 V, -40 C took about the same CPU time for the
+   designs of commits d8c577d and 456580a. A clock period took 240 timepoints, 175 of them within a
+   nanosecond after one of its two clock edges, and ngspice's own accounting gave 89 % of the time
+   to loading the devices (runs/step_profile.csv, make step-profile). ngspice bounds a step's
+   truncation error by reltol times the larger of a capacitor's charge and chgtol, 1e-14 C by
+   default, and most nodes hold less charge than that, so chgtol rather than reltol set most steps.
+   With chgtol 1e-13 in the configuration the function, wake and hd3 benches take 41 to 45 % fewer
+   timepoints, and against the settings of the CI run of commit 456580a the rejection moves by
+   under 0.01 dB, the wake-up time by one clock period, HD3 by 0.03 dB and the supply current by
+   0.14 %, while the stress margin reads up to 2.1 mV less negative (runs/settings_check.csv, make
+   settings-check). The impulse figures miss the accuracy rule at chgtol 1e-13 (2.1 % in f3db at
+   tt) and at 3e-14 (1.9 %), because the branch capacitors hold about 3e-14 C
+   (runs/impulse_accuracy_ci.csv), so the impulse deck sets 1e-14 on its own .option line, which
+   comes after the configuration's; its figures at tt are those of the earlier deck to the last
+   printed digit. At chgtol 1e-13, 30 of the 131 timepoints of a clock period were set by the
+   0.2 ns largest step in the quiet part of each phase. The function, wake and supply benches now
+   take 0.5 ns, which saves a further 13 to 21 % of their timepoints; against chgtol 1e-13 alone
+   the rejection moves by under 0.01 dB, the stress margin by up to 0.9 mV and the wake-up time by
+   one clock period. The hd3 bench keeps 0.2 ns, because at 0.5 ns HD3 reads 0.14 dB lower, and so
+   does the impulse bench, whose 6 MHz attenuation at tt then misses the rule by 0.072 dB. The
+   model bench's transistor run now takes the configuration's chgtol and ends 2 us after the
+   impulse, which halves its timepoints, and runs beside the block runs. Its 6 MHz attenuation lies
+   within 0.34 dB of the impulse bench's at tt, ss and ff (runs/transistor_run.csv, make
+   transistor-run), against the model row's 1 dB. An option changed in a run stopped halfway (stop,
+   option chgtol, resume) did not reach the running analysis, so the impulse deck can't run its
+   wake-up at the looser setting. The CI run of commit 1fefe42 then took 3717 s (62 minutes) with
+   447 CPU minutes of ngspice: 3407 s for the whole-circuit rows, 238 s for the three faults and
+   about 72 s for the rest, within the 80 minutes. The long benches are still over their per-run
+   budgets at tt (impulse 11.6 to 14.6 minutes against 9, function 3.9 to 4.5 against 3.5, wake up
+   to 4.7 against 3.5, hd3 8.0 against 5 and supply 4.3 against 4), and the architecture's aim of
+   30 minutes for CI is not reached.
 
 Drawn core (scrib_core)
 -----------------------

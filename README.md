@@ -34,41 +34,43 @@ integrates SCRIB is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from the CI run of this version, `.ci/run` on a clean clone of commit
-456580a (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
+1fefe42 (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
 unless a row names another run. Their view is the extracted core: the core's amplifier, switches,
 capacitor array and preset switches as drawn, with Magic's wiring capacitance (`make extract`), and
 the bias and clock generator from their schematics. The impulse, function, wake and hd3 benches run
 the sequencer as an event model of its gate netlist (ngspice's d_cosim with Icarus), and the supply
 and powerdown benches run its transistors. signoff prints "met on the schematic" for these rows
 because the bias, clock generator and sequencer have no layout. The simulator runs at reltol 1e-4
-with trapezoidal steps and the KLU solver, the impulse and function benches at trtol 3, the wake
-bench and the model bench's transistor run at trtol 7 and the hd3 bench at trtol 1. The
-specification's limits are in `signoff/scrib.limits.toml`, and rows still open are in
-`signoff/pending`.
+with trapezoidal steps, the KLU solver and a charge tolerance (chgtol) of 1e-13, but for the
+impulse deck, which sets ngspice's default 1e-14 on its own .option line. The impulse and function
+benches run at trtol 3, the wake bench and the model bench's transistor run at trtol 7 and the hd3
+bench at trtol 1. The function, wake and supply benches take steps of at most 0.5 ns, the impulse
+and hd3 benches 0.2 ns. The specification's limits are in `signoff/scrib.limits.toml`, and rows
+still open are in `signoff/pending`.
 
 | Figure | Limit | tt | ss and ff | Run and view |
 |---|---|---|---|---|
-| Gain at 10 kHz (dB) | -0.5 to 0.5 | -0.02 to 0.17 | -0.10 to 0.18 | CI run of commit 456580a, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
+| Gain at 10 kHz (dB) | -0.5 to 0.5 | -0.02 to 0.17 | -0.10 to 0.18 | CI run of commit 1fefe42, impulse bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C; extracted core |
 | -3 dB frequency (MHz) | 0.92 to 1.08 | 0.988 to 1.014 | 0.967 to 1.038 | same |
 | Attenuation at 6 MHz (dB) | at least 28 | 31.02 to 31.09 | 30.40 to 31.64 | same |
 | Attenuation at 20 and 40 MHz (dB) | printed | 51.7 to 51.8, 58.4 to 59.3 | 51.1 to 52.4, 58.1 to 59.2 | same |
 | Ring, 2 to 3 us after the impulse (%) | at most 1 | 0.041 to 0.084 | 0.048 to 0.132 | same |
 | V(A) - V(IN), V(B) - V(IN), V(OUT) - V(IN) (mV) | printed | -8.2 to -2.3, -14.9 to -7.1, -13.6 to -8.2 | -13.7 to -1.7, -23.0 to -6.4, -17.4 to -6.2 | same |
-| Gain, -3 dB, attenuation under mismatch | as above | 0.01 to 0.07 dB, 0.989 to 1.001 MHz, 31.01 to 31.11 dB | ff 1.14 V 85 C: 0.02 to 0.11 dB, 1.030 to 1.040 MHz, 30.39 to 30.52 dB; ss 1.26 V -40 C: -0.03 to 0.04 dB, 0.967 to 0.976 MHz, 31.47 to 31.58 dB | CI run of commit 456580a, 10 samples at tt; `make mismatch-corners` (commit c34147d), 10 samples at each of the two other points; extracted core |
-| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.79 to 30.83; 30.81 at 1.2 V, 27 C | 30.17 to 31.35 | CI run of commit 456580a, function bench, all 13 points; extracted core |
-| Output DC offset, OUT - IN (mV) | printed | -13.5 to -7.6; -11.0 at 1.2 V, 27 C | -17.3 to -5.5 | same |
-| Switch stress margin (mV) | at least 0 | -30.6 to -22.7; -25.4 at 1.2 V, 27 C | -36.7 to -20.8 | same (missed, on the pending list) |
-| Gate-bulk maximum of boosted NMOS (V) | printed | 1.60 to 1.69 | 1.57 to 1.72 | same |
-| Wake-up to 1 % (us) | at most 2 | 0.875 to 0.885 | 0.856 to 0.945 | CI run of commit 456580a, wake bench, 12 points, and 0.875 to 0.885 over 6 mismatch samples at tt; extracted core |
-| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | CI run of commit 456580a, supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
-| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.514 (ff, 85 C, 1.14 and 1.26 V) | CI run of commit 456580a, powerdown bench; extracted core, transistor sequencer |
-| Power-down current with CLK running (uA) | printed | | 1.71 to 1.90 (ff, 85 C) | same |
-| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.01 | | CI run of commit 456580a, hd3 bench, one period; extracted core |
-| Output noise, estimate (uVrms) | none (stretch) | 87.4 (amplifier 63.5, kT/C 59.9) | | CI run of commit 456580a, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
-| Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.188 | 0.008 (ss), 0.058 (ff) | CI run of commit 456580a, model bench with its transistor impulse run at trtol 7; model against the extracted core |
+| Gain, -3 dB, attenuation under mismatch | as above | 0.01 to 0.07 dB, 0.989 to 1.001 MHz, 31.01 to 31.11 dB | ff 1.14 V 85 C: 0.02 to 0.11 dB, 1.030 to 1.040 MHz, 30.39 to 30.52 dB; ss 1.26 V -40 C: -0.03 to 0.04 dB, 0.967 to 0.976 MHz, 31.47 to 31.58 dB | CI run of commit 1fefe42, 10 samples at tt; `make mismatch-corners` (commit c34147d), 10 samples at each of the two other points; extracted core |
+| Rejection of the 6 MHz blocker (dB) | at least 28 | 30.80 to 30.82; 30.81 at 1.2 V, 27 C | 30.17 to 31.35 | CI run of commit 1fefe42, function bench, all 13 points; extracted core |
+| Output DC offset, OUT - IN (mV) | printed | -13.4 to -7.5; -10.8 at 1.2 V, 27 C | -17.3 to -5.4 | same |
+| Switch stress margin (mV) | at least 0 | -29.4 to -22.0; -24.8 at 1.2 V, 27 C | -34.7 to -19.5 | same (missed, on the pending list; up to 2.1 mV less negative than at the settings of the CI run of commit 456580a, `runs/settings_check.csv`) |
+| Gate-bulk maximum of boosted NMOS (V) | printed | 1.59 to 1.69 | 1.56 to 1.72 | same |
+| Wake-up to 1 % (us) | at most 2 | 0.875 to 0.885 | 0.856 to 0.945 | CI run of commit 1fefe42, wake bench, 12 points, and 0.875 to 0.885 over 6 mismatch samples at tt; extracted core |
+| Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | CI run of commit 1fefe42, supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
+| Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.513 (ff, 85 C, 1.14 and 1.26 V) | CI run of commit 1fefe42, powerdown bench; extracted core, transistor sequencer |
+| Power-down current with CLK running (uA) | printed | | 1.49 to 1.78 (ff, 85 C) | same; 1.71 to 1.90 at chgtol 1e-14 in the CI run of commit 456580a, so the figure carries about 0.2 uA of simulator error |
+| HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.03 | | CI run of commit 1fefe42, hd3 bench, one period; extracted core |
+| Output noise, estimate (uVrms) | none (stretch) | 87.4 (amplifier 63.5, kT/C 59.9) | | CI run of commit 1fefe42, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
+| Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.294 | 0.013 (ss), 0.154 (ff) | CI run of commit 1fefe42, model bench with its transistor impulse run at trtol 7 and chgtol 1e-13, ending 2 us after the impulse (its 6 MHz attenuation within 0.34 dB of the impulse bench's, `runs/transistor_run.csv`); model against the extracted core |
 | Model's attenuation at 6 and 40 MHz (dB) | 40 MHz at least 55 (stretch) | 31.06, 58.7 | 31.54 and 59.1 (ss), 30.50 and 58.2 (ff) | same; model |
-| Logic bench failures | 0 | 0 | | CI run of commit 456580a, logic bench; RTL and model in Icarus |
-| Flow violations, worst slack (ns) | 0, at least 0 | 0, 0.179 (hold at the fast corner) | | CI run of commit 456580a, flow bench; the kit's OpenROAD flow, slow and fast corners, 5 % derate |
+| Logic bench failures | 0 | 0 | | CI run of commit 1fefe42, logic bench; RTL and model in Icarus |
+| Flow violations, worst slack (ns) | 0, at least 0 | 0, 0.179 (hold at the fast corner) | | CI run of commit 1fefe42, flow bench; the kit's OpenROAD flow, slow and fast corners, 5 % derate |
 
 The output level is set by the charge that each switch leaves on the floating nodes when it turns
 off and by the amplifier's offset from B to OUT. On the drawn core of the CI run of commit d8c577d,
@@ -76,42 +78,55 @@ OUT sat between 9.9 mV below and 3.9 mV above IN over the corner points. With IN
 and the preset gates split, A, B and OUT sit lower (OUT 6.2 to 17.4 mV below IN), and which
 coupling sets the level has not been probed (`doc/failures.rst`).
 
-The impulse bench runs at reltol 1e-4 with trtol 3, set in its own deck. On the present extracted
-core its figures agree with references at reltol 1e-5 and trtol 1 within 0.019 dB, 0.18 % and
-0.035 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V (`runs/impulse_accuracy_ci.csv`,
-`make accuracy-ci`, commit 993a9d6). Trtol 5 misses by 0.59 % in f3db at tt. The bench is one run
-whose impulse comes 2.5 us after EN, with its baseline from the same run. The function bench also
-runs at trtol 3, where its rejection and stress margin lie within 0.01 dB and 0.52 mV of runs at
-trtol 1 at the same three points (`runs/function_accuracy.csv`, `make function-accuracy`).
+The impulse bench runs at reltol 1e-4 with trtol 3 and chgtol 1e-14, both set in its own deck. On
+the present extracted core its figures agree with references at reltol 1e-5 and trtol 1 within
+0.019 dB, 0.18 % and 0.035 dB at tt, at ss -40 C 1.26 V and at ff 85 C 1.14 V
+(`runs/impulse_accuracy_ci.csv`, `make accuracy-ci`). Trtol 5 misses by 0.59 % in f3db at tt,
+chgtol 1e-13 by 2.1 % and 3e-14 by 1.9 % there, and a 0.5 ns largest step by 0.072 dB in the 6 MHz
+attenuation. The bench is one run whose impulse comes 2.5 us after EN, with its baseline from the
+same run. The function bench also runs at trtol 3, where its rejection and stress margin lie within
+0.01 dB and 0.52 mV of runs at trtol 1 at the same three points (`runs/function_accuracy.csv`,
+`make function-accuracy`, at chgtol 1e-14 and a 0.2 ns step). With the configuration's chgtol 1e-13
+and a 0.5 ns largest step, the function, wake and supply benches take about half the timepoints;
+against the settings of the CI run of commit 456580a, the rejection moves by under 0.01 dB, the
+stress margin by up to 2.1 mV toward less stress, the wake-up time at tt by 0.01 ns and the supply
+current by 0.16 %, and HD3, at chgtol 1e-13 and 0.2 ns, by 0.03 dB (`runs/settings_check.csv`,
+`make settings-check`). The model bench's transistor run, at the configuration's chgtol and ending
+2 us after the impulse, reads the 6 MHz attenuation within 0.34 dB of the impulse bench's at tt, ss
+and ff (`runs/transistor_run.csv`, `make transistor-run`).
 
 `doc/response_tt.png` is the magnitude response of the impulse bench at tt, 1.2 V, 27 C on the
 extracted core of commit c553592 (`make response` draws the same as `build/response_tt.png`).
 
 ### Simulation time
 
-One ngspice thread a run. The table gives the architecture's budget for one run at tt, the CI run
-of commit d8c577d, and the CI run of commit 456580a. The two CI runs ran on machines of different
-speed.
+One ngspice thread a run. The table gives the architecture's budget for one run at tt, and the
+CPU time of each run in the CI run of commit 456580a and in that of commit 1fefe42, both on this
+machine. Between the two, the configuration took chgtol 1e-13, the function, wake and supply
+benches a 0.5 ns largest step, and the model bench's transistor run the configuration's chgtol and
+a record ending 2 us after the impulse (`doc/failures.rst`, the entry on CPU budgets and CI time).
 
-| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit d8c577d (min a run) | CI run of commit 456580a (min a run) |
+| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit 456580a (min a run) | CI run of commit 1fefe42 (min a run) |
 |---|---|---|---|
-| impulse | 9 | 7.5 to 8.5 at tt | 13.0 to 17.8 (22 runs) |
-| function | 3.5 | 7.0 to 7.8 at tt | 8.8 to 11.1 at trtol 3 (13 runs) |
-| wake | 3.5 | 4.5 to 4.8 at tt | 7.1 to 10.1 (18 runs) |
-| hd3 (one period) | 5 | 7.6 | 14.0 |
-| supply | 4 | 8.6 | 7.4, over 50 cycles |
-| powerdown (three clock states) | 1 | 0.8 at ff | 1.3 at ff |
-| noise | 1 | 0.0003 | under 0.1 |
+| impulse | 9 | 13.0 to 17.8 (22 runs) | 11.6 to 14.6 (22 runs) |
+| function | 3.5 | 8.8 to 11.1 (13 runs) | 3.9 to 4.8 (13 runs) |
+| wake | 3.5 | 7.1 to 10.1 (18 runs) | 3.4 to 4.7 (18 runs) |
+| hd3 (one period) | 5 | 14.0 | 8.0 |
+| supply | 4 | 7.4 | 4.3 |
+| powerdown (three clock states) | 1 | 1.3 at ff | 0.9 at ff |
+| noise | 1 | under 0.1 | under 0.1 |
 | stability (core alone) | 1 | under 0.1 for all 12 | under 0.1 for all 12 |
-| model (block runs, model and a transistor impulse run at trtol 7) | 10 | not built | 11.3 to 13.4 for the transistor run |
-| logic | none | not built | under 0.1 |
-| flow | none | not built | about 1.5 |
+| model (block runs, model and a transistor impulse run) | 10 | 11.3 to 13.4 for the transistor run | 5.4 to 5.8 for the transistor run |
+| logic | none | under 0.1 | under 0.1 |
+| flow | none | about 1.5 | about 1.3 |
 
-The CI run of commit 456580a took 6146 s (102 minutes), of which the whole-circuit rows took
-5374 s with 683 CPU minutes of ngspice, the whole-circuit configuration's three faults 692 s, and
-installing, `make test`, `make extract` and the core's configuration about 80 s. The CI run of
-commit d8c577d took 54.1 minutes with 380 CPU minutes. CI is over the architecture's ceiling of
-80 minutes on this machine, and this stands on the pending list as `run_time`.
+The CI run of commit 1fefe42 took 3717 s (62 minutes) on 8 cores, within the architecture's
+ceiling of 80: the whole-circuit rows took 3407 s with 447 CPU minutes of ngspice, the
+whole-circuit configuration's three faults 238 s, and installing, `make test`, `make extract` and
+the core's configuration about 72 s. The CI run of commit 456580a took 6146 s, with 683 CPU
+minutes. The impulse, function, wake, hd3 and supply benches are still over their budgets at tt,
+which stands on the pending list as `bench_budgets`, and the architecture's aim of 30 minutes is
+not reached.
 
 ## Set-up and use
 
@@ -161,6 +176,7 @@ is listed in `signoff/pending`, which CI prints.
 | `wake-plot` | the wake-up waveform of the datasheet |
 | `accuracy`, `accuracy-ci` | the impulse figures against references at reltol 1e-5, on the schematic core and on the extracted core |
 | `function-accuracy`, `supply-windows` | the function bench at trtol 3 against trtol 1, and the supply bench's averaging window against later and longer ones |
+| `settings-check`, `step-profile`, `transistor-run` | the function, wake, hd3 and supply benches at CI's chgtol and largest step against the settings of the CI run of commit 456580a, where the timepoints of a clock period fall, and the model bench's transistor run against the impulse bench |
 | `mismatch-corners` | ten mismatch samples of the impulse bench at ff 1.14 V 85 C and at ss 1.26 V -40 C |
 | `input-range` | the range of IN over which OUT follows B within 10 mV, at tt, ss and ff |
 | `crossings` | each block's bench at the crossings of the specification's ranges |
@@ -197,12 +213,12 @@ comes off the first step's capacitors (`make compensate-extracted`,
 and C1 2195.1 fF.
 
 The core has its own configuration, `signoff/scrib_core.toml`, with the stability row on the
-extracted core. In the CI run of commit 456580a it passed DRC, extraction, the stability row and
+extracted core. In the CI run of commit 1fefe42 it passed DRC, extraction, the stability row and
 its planted layout fault, and ended in `SIGNOFF OPEN` with the LVS item pending on the tool.
 
 | Figure | Limit | Extracted core | Run |
 |---|---|---|---|
-| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 2.4e-8 | CI run of commit 456580a, stability bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
+| Closed-loop peaking of OUT against B (dB) | at most 1 | 0 to 2.4e-8 | CI run of commit 1fefe42, stability bench, tt/ss/ff at 1.14 and 1.26 V, -40 and 85 C |
 | 1 dB bandwidth of OUT against B (MHz) | printed | 38 to 122 | same |
 
 ## Layout of the repository
