@@ -94,57 +94,36 @@ compensate-extracted: netlists extract
 hd3-long: netlists
 	$(PYTHON) -m scrib.records hd3_long
 
-# the hd3 bench at CI's options and at reltol 1e-5
-hd3-reference: netlists extract
-	$(PYTHON) -m scrib.records hd3_reference
-
 baseline-check: netlists
 	$(PYTHON) -m scrib.records baseline
 
 tolerance-check: netlists
 	$(PYTHON) -m scrib.records tolerance
 
-crossings: netlists extract
-	$(PYTHON) -m scrib.records crossings
-
 accuracy: netlists
 	$(PYTHON) -m scrib.records accuracy
-
-# the impulse bench's step settings on the extracted core with KLU, against the reference
-accuracy-ci: netlists extract
-	$(PYTHON) -m scrib.records accuracy_ci
 
 sequencer-share: netlists
 	$(PYTHON) -m scrib.records sequencer_share
 
-# ten mismatch samples of the impulse bench at ff 1.14 V 85 C and ss 1.26 V -40 C
-mismatch-corners: netlists extract
-	$(PYTHON) -m scrib.records mismatch_corners
-
-# range of IN over which OUT follows B, at tt, ss and ff
-input-range: netlists extract
-	$(PYTHON) -m scrib.records input_range
-
-# the function bench at trtol 3 against the trtol 1 that XSPICE sets, at three points
-function-accuracy: netlists extract
-	$(PYTHON) -m scrib.records function_accuracy
-
-# the supply bench's averaging window against later and longer ones, at tt
-supply-windows: netlists extract
-	$(PYTHON) -m scrib.records supply_windows
-
-# the function, wake, hd3 and supply benches at CI's chgtol and largest step, against those of the
-# CI run of commit 456580a
-settings-check: netlists extract
-	$(PYTHON) -m scrib.records settings_check
-
-# where the timepoints of a clock period fall, at the impulse deck's chgtol and at the configuration's
-step-profile: netlists extract
-	$(PYTHON) -m scrib.records step_profile
-
-# the model bench's transistor impulse run against the impulse bench, at tt, ss and ff
-transistor-run: netlists extract
-	$(PYTHON) -m scrib.records transistor_run
+# Records of the extracted core, each written by the function of scrib/records.py that bears the
+# target's name:
+#   hd3-reference      the hd3 bench at CI's options and at reltol 1e-5
+#   crossings          each block's bench at the crossings of the specification's ranges
+#   accuracy-ci        the impulse bench's step settings with KLU, against the reference
+#   mismatch-corners   ten mismatch samples of the impulse bench at ff 1.14 V 85 C and ss 1.26 V -40 C
+#   input-range        range of IN over which OUT follows B, at tt, ss and ff
+#   function-accuracy  the function bench at trtol 3 against the trtol 1 that XSPICE sets
+#   supply-windows     the supply bench's averaging window against later and longer ones, at tt
+#   settings-check     the function, wake, hd3 and supply benches at CI's chgtol and largest step,
+#                      against those of the CI run of commit 456580a
+#   step-profile       where the timepoints of a clock period fall, at the impulse deck's chgtol and
+#                      at the configuration's
+#   transistor-run     the model bench's transistor impulse run against the impulse bench
+EXTRACTED_RECORDS = hd3-reference crossings accuracy-ci mismatch-corners input-range function-accuracy \
+	supply-windows settings-check step-profile transistor-run
+$(EXTRACTED_RECORDS): netlists extract
+	$(PYTHON) -m scrib.records $(subst -,_,$@)
 
 # drawn core: GDS and LVS netlist under build/
 KIT_KLAYOUT = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout

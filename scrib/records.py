@@ -289,6 +289,10 @@ def accuracy(workers=6, points=None, settings=None, name="impulse_accuracy", tar
     options = ci_options(Path("signoff/scrib.toml").read_text())
     deck = bench_at_xtrtol("impulse")
 
+    for line in (".option chgtol=1e-14\n", "tran 0.1n 5.6u 0 0.2n uic\n"):
+        if deck(3).count(line) != 1:
+            raise SystemExit(f"benches/impulse.sp must hold {line.strip()!r} exactly once")
+
     def trial(case):
         point, setting = case
         reltol, xtrtol, chgtol, step = setting_of(setting)
@@ -734,23 +738,32 @@ def settings_check(workers=8):
     if "chgtol=1e-13" not in options.split():
         raise SystemExit("signoff/scrib.toml's options hold no chgtol=1e-13")
 
-    def label(bench, point, setting):
-        return f"settings_check_{bench}_{point[0]}_{setting[0]}"
-
-    def trial(case):
-        bench, point, setting = case
-        _, chgtol, step = setting
-        deck = Path(f"benches/{bench}.sp").read_text()
-        deck, count = re.subn(r"^(tran 0\.1n [0-9.]+u 0) [0-9.]+n uic$", rf"\g<1> {step} uic", deck, flags=re.M) \
-            if step else (deck, 1)
-        if count != 1:
+    def own_step(bench):
+        steps = re.findall(r"^tran 0\.1n [0-9.]+u 0 ([0-9.]+n) uic$", Path(f"benches/{bench}.sp").read_text(), flags=re.M)
+        if len(steps) != 1:
             raise SystemExit(f"benches/{bench}.sp has no single tran line with a largest step")
-        return case, variant_once(label(*case), bench, deck, options=options.replace("chgtol=1e-13", f"chgtol={chgtol}"),
-                                  point=point)
+        return steps[0]
 
-    cases = [(bench, point, setting) for setting in SETTINGS for bench, point in SETTINGS_CASES]
+    # each run once: a setting that names the deck's own step is the same run as the one that names it
+    def run_of(bench, point, setting):
+        return bench, point, setting[1], setting[2] or own_step(bench)
+
+    def label(bench, point, setting):
+        _, _, chgtol, step = run_of(bench, point, setting)
+        return f"settings_check_{bench}_{point[0]}_{chgtol}_{step}"
+
+    def trial(run):
+        bench, point, chgtol, step = run
+        deck = Path(f"benches/{bench}.sp").read_text()
+        deck = re.sub(r"^(tran 0\.1n [0-9.]+u 0) [0-9.]+n uic$", rf"\g<1> {step} uic", deck, flags=re.M)
+        return run, variant_once(f"settings_check_{bench}_{point[0]}_{chgtol}_{step}", bench, deck,
+                                 options=options.replace("chgtol=1e-13", f"chgtol={chgtol}"), point=point)
+
+    runs = {run_of(bench, point, setting) for setting in SETTINGS for bench, point in SETTINGS_CASES}
     with ThreadPoolExecutor(workers) as pool:
-        results = dict(pool.map(trial, cases))
+        found_of = dict(pool.map(trial, sorted(runs)))
+    results = {(bench, point, setting): found_of[run_of(bench, point, setting)]
+               for setting in SETTINGS for bench, point in SETTINGS_CASES}
     rows, misses = [], 0
     for bench, point in SETTINGS_CASES:
         before = results[(bench, point, SETTINGS[0])]
