@@ -18,10 +18,17 @@ ra a 0 1g noisy=0
 
 .control
 option klu=0
-noise v(out) vin dec 20 1k 100meg
+* OUT is sampled, so each sample carries the amplifier's noise over its whole band, folded. Into
+* its load the amplifier is flat to several hundred MHz, so the sweep runs to 10 GHz, past its
+* roll-off.
+noise v(out) vin dec 20 1k 10g
 setplot noise2
 let amp_uvrms = onoise_total * 1e6
 echo "amp_uvrms = $&amp_uvrms"
+* the amplifier's gain from B to OUT, as the compensation measures it, for the shaping of kT/C
+ac lin 1 1meg 1meg
+let amp_gain = real(v(out) / v(b))
+echo "amp_gain = $&amp_gain"
 rusage time
 .endc
 .end

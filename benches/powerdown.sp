@@ -2,11 +2,14 @@ SCRIB power-down current with the clock held low, held high and running
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/scrib_amp.spice
 .include $ROOT/spice/scrib_bsw.spice
-* CLK low, then high, then running at 100 MHz from 2 us
-vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 2.005u 0 2.0051u {vdd} 2.01u {vdd} r=2u)
+* The first run holds CLK low and then high from 1 us, with the block copies. The second runs it
+* at 100 MHz from its start, without them.
+.param clk_delay=1u clk_high=10u clk_period=20u copies=1
+vclk clk_source 0 pulse(0 {vdd} {clk_delay} 100p 100p {clk_high} {clk_period})
 ven en 0 0
 vsrc src 0 0.6
 
+.if (copies == 1)
 * block copies in power-down, each on its own supply for its share
 vdd_bias vdd_bias 0 {vdd}
 iref_copy vdd_bias ibias_copy 10u
@@ -30,10 +33,11 @@ xsw_copy1 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 xsw_copy2 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 xsw_copy3 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 xsw_copy4 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
+.endif
 
 .control
-save i(vdd) i(vpin) i(vdd_bias) i(vdd_amp) i(vdd_clk) i(vdd_seq) i(vdd_sw)
-tran 1n 2.4u 0 10n uic
+save i(vdd) i(vpin) i(vdd_bias) i(vdd_amp) i(vdd_clk) i(vdd_seq) i(vdd_sw) v(vdd)
+tran 1n 2u 0 10n uic
 meas tran low avg i(vdd) from=0.8u to=1u
 meas tran high avg i(vdd) from=1.8u to=2u
 meas tran pin_low avg i(vpin) from=0.8u to=1u
@@ -42,6 +46,8 @@ let ipd_low = -low * 1e6
 let ipd_high = -high * 1e6
 echo "ipd_ua = $&ipd_low"
 echo "ipd_ua = $&ipd_high"
+* kept as a variable, since the second run's vectors replace these
+set low_ua = $&ipd_low
 let pin = 1e6 * max(abs(pin_low), abs(pin_high))
 echo "ibias_pin_ua = $&pin"
 
@@ -62,16 +68,32 @@ echo "ipd_clkgen_na = $&clk_na"
 echo "ipd_seq_na = $&seq_na"
 echo "ipd_switches_na = $&sw_na"
 
-* clock running, 20 whole cycles from 200 ns after it starts
-meas tran running avg i(vdd) from=2.2u to=2.4u
-meas tran clk_running avg i(vdd_clk) from=2.2u to=2.4u
-meas tran seq_running avg i(vdd_seq) from=2.2u to=2.4u
-let ipd_running = -running * 1e6
-let clk_running_na = -clk_running * 1e9
-let seq_running_na = -seq_running * 1e9
-echo "ipd_clock_running_ua = $&ipd_running"
-echo "ipd_clkgen_running_na = $&clk_running_na"
-echo "ipd_seq_running_na = $&seq_running_na"
+* Clock running. Each edge moves charge that a coarse step misreads, so this run takes steps of
+* at most 10 ps and chgtol 1e-14, which make it the bench's dearest part. So that those steps go
+* into the running window alone, the run starts from the power-down operating point at full
+* supply rather than from power-up, and leaves out the block copies, which would double its cost.
+* EN low clears every flop of the sequencer; the operating point must draw the first run's
+* current with CLK low, or the run prints no figure. 5 cycles settle and 20 are averaged.
+let vsupply = v(vdd)[length(v(vdd)) - 1]
+alterparam clk_delay=0
+alterparam clk_high=4.9n
+alterparam clk_period=10n
+alterparam copies=0
+reset
+alter @vdd[pwl] = [ 0 $&vsupply 10n $&vsupply ]
+option chgtol=1e-14
+save i(vdd)
+tran 10p 0.25u 0 10p
+let start_low = -i(vdd)[0] * 1e6
+let from_power_up = $low_ua
+echo "ipd_start_ua = $&start_low"
+if abs(start_low - from_power_up) > 0.01 * from_power_up
+  echo "error: the operating point draws $&start_low uA against $&from_power_up uA from power-up"
+else
+  meas tran running avg i(vdd) from=50n to=250n
+  let ipd_running = -running * 1e6
+  echo "ipd_clock_running_ua = $&ipd_running"
+end
 rusage time
 .endc
 .end

@@ -60,7 +60,9 @@ Pins
      - 100 MHz, VDD levels; it may keep running in power-down
    * - EN
      - digital input
-     - 1 runs the filter, 0 powers it down; asynchronous
+     - 1 runs the filter, 0 powers it down; asynchronous. Hold EN low until VDD is within 1.14
+       to 1.26 V. Only a falling EN clears the sequencer, so with EN high at power-up the
+       filter may never start.
    * - IBIAS
      - analog input
      - 10 uA reference from a source returned to VDD; sunk to VSS while running and held at VDD
@@ -144,7 +146,9 @@ A rising EN is taken on the next CLK edge, which raises bias_en and starts the a
 bias. The phases start 16 cycles later, once the amplifier has brought OUT up, so that the three
 switches that take their bootstrap charge from OUT do not run with it near VSS. The preset is
 released 32 cycles after bias_en, at the start of a phase 1, and the sequencer's clock is then
-gated off. A falling EN resets the sequencer at once.
+gated off. A falling EN resets the sequencer at once. Hold EN low until VDD is within 1.14 to
+1.26 V. Only a falling EN clears the sequencer, so with EN high at power-up the filter may never
+start.
 
 .. list-table::
    :header-rows: 1
@@ -253,12 +257,12 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      - at most 2 at ff, 85 C
      - powerdown bench, CI at ff, 85 C, 1.14 and 1.26 V; transistor sequencer
    * - Power-down current, clock running (uA)
-     - 1.49
+     - 1.66
      -
-     - 1.78
+     - 1.86
      -
-     - same; 1.71 to 1.90 at chgtol 1e-14 in the CI run of commit 456580a, so the figure
-       carries about 0.2 uA of simulator error
+     - powerdown bench, sim at ff, 85 C, 1.14 and 1.26 V, the running window at chgtol 1e-14
+       with steps of at most 10 ps; transistor sequencer
    * - HD3, 200 mVpp at 390.625 kHz (dBc)
      -
      - 55.0
@@ -273,11 +277,13 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      - ``make model-hd3``; model
    * - Output noise (uVrms), an estimate
      -
-     - 87.4
+     - 124.0
      -
      -
-     - noise bench, CI: .noise of the schematic amplifier plus the branches' kT/C, not a
-       periodic noise analysis
+     - noise bench, sim: .noise of the schematic amplifier to 10 GHz (102.5), since OUT is
+       sampled and carries its whole band folded, plus the branches' kT/C (69.9) shaped by H(z)
+       of the nominal capacitors C_nom, from which the compensation takes the parasitics off;
+       not a periodic noise analysis
    * - Wake-up in a duty-cycled record with the tone at IN (us)
      - 0.79
      - 1.11

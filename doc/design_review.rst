@@ -117,7 +117,7 @@ column name their run; "tt" means the schematic at tt, 1.2 V and 27 C.
      - costs margin
      - The sequencer's flops get no clock while EN is low, and clk_en gates the clock
        generator's first stage.
-     - powerdown bench, ipd_clock_running_ua: 1.70 and 1.89 uA at ff, 85 C, 1.14 and 1.26 V in the CI run on the extracted core, 1.46 to 1.63 uA of it in the sequencer
+     - powerdown bench, ipd_clock_running_ua (the datasheet's figure).
    * - R14
      - signoff refuses to extract a cell that holds the kit's isolbox.
      - blocks the drawn core
@@ -296,3 +296,9 @@ and view.
      - Each duty-cycle record runs against a second run with EN held high, first with 100 mV
        held and then with a tone.
      - ``make model-duty`` (runs/model_duty.csv).
+   * - R44
+     - Datasheet: EN's power-up rule missing; noise and clock-running power-down current low.
+     - integration hazard
+     - EN low until VDD is in range; noise to 10 GHz, kT/C through nominal H(z); running window
+       at 10 ps.
+     - noise and powerdown benches.

@@ -186,10 +186,16 @@ def impulse_trial(label, caps, amplitude=0.2, **core):
             "atten_6m_db": gain - measure.gain_db(h, 6e6, post.SAMPLE_RATE)}
 
 
+def nominal_capacitors(gain):
+    """The capacitors that H(z) asks for with the amplifier's gain: CR1, CR2 and C2 at their design
+    values, CB and C1 solved for 1 MHz and Q = 0.707. The drawn capacitors with the parasitics that
+    the compensation takes off come to these."""
+    return design.solve(design.Capacitors(cr1=BRANCH, cr2=BRANCH, c1=0.0, c2=NODE_A, cb=0.0, gain=gain))
+
+
 def main():
     parasitics = measured_parasitics()
-    base = design.Capacitors(cr1=BRANCH, cr2=BRANCH, c1=0.0, c2=NODE_A, cb=0.0, gain=parasitics["gain"])
-    nominal = design.solve(base)
+    nominal = nominal_capacitors(parasitics["gain"])
     par = {"par_r1": parasitics["c_r1"], "par_a": parasitics["c_a"], "par_r2": parasitics["c_r2"], "par_b": parasitics["c_b"]}
     print("parasitics (fF, wire estimates included): " + ", ".join(f"{key} {value * 1e15:.2f}" for key, value in par.items()))
     print(f"amplifier gain {parasitics['gain']:.5f}; nominal CB {nominal.cb * 1e15:.1f} fF, C1 {nominal.c1 * 1e15:.1f} fF")

@@ -239,23 +239,29 @@ def noise(folder):
     """Output noise estimate: the amplifier's .noise plus the branches' kT/C through the filter.
 
     Each branch capacitor samples kT/C once a period at IN (CR1) and twice at A and B
-    (CR2), and that noise is taken as white at the filter's input.
+    (CR2), and that noise is taken as white at the filter's input. It is shaped by H(z) of
+    the nominal capacitors, solved with the amplifier's gain as the compensation solves them,
+    because the drawn capacitors are these less their parasitics and alone would make a
+    slower filter. kT/C is taken on the drawn branch capacitors, without the parasitics that
+    sample beside them, so that term errs high.
     """
-    from scrib import design
+    from scrib import compensate, design
 
-    amplifier = None
+    found = {}
     for line in (folder / "run.log").read_text().splitlines():
-        if line.startswith("amp_uvrms ="):
-            amplifier = float(line.split("=", 1)[1])
-    if amplifier is None:
-        raise MeasurementError("run log lacks amp_uvrms")
+        for name in ("amp_uvrms", "amp_gain"):
+            if line.startswith(f"{name} ="):
+                found[name] = float(line.split("=", 1)[1])
+    missing = {"amp_uvrms", "amp_gain"} - set(found)
+    if missing:
+        raise MeasurementError(f"run log lacks {', '.join(sorted(missing))}")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     caps = core_capacitors()
-    shaping = float(np.sum(design.impulse_response(caps, 3000) ** 2))
+    shaping = float(np.sum(design.impulse_response(compensate.nominal_capacitors(found["amp_gain"]), 3000) ** 2))
     kt = BOLTZMANN * temperature
     sampled_power = (kt / caps.cr1 + 2 * kt / caps.cr2) * shaping
-    total = math.sqrt(sampled_power + (amplifier * 1e-6) ** 2)
-    emit({"output_uvrms": total * 1e6, "ktc_uvrms": math.sqrt(sampled_power) * 1e6})
+    total = math.sqrt(sampled_power + (found["amp_uvrms"] * 1e-6) ** 2)
+    emit({"output_uvrms": total * 1e6, "ktc_uvrms": math.sqrt(sampled_power) * 1e6, "ktc_shaping": shaping})
 
 
 BENCHES = {"impulse": impulse, "function": function, "hd3": hd3, "wake": wake, "noise": noise,

@@ -33,8 +33,8 @@ integrates SCRIB is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below are from the CI run of this version, `.ci/run` on a clean clone of commit
-1fefe42 (8 cores, empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
+The figures below are from the CI run of commit 1fefe42, `.ci/run` on a clean clone (8 cores,
+empty HOME), whose runs are kept in `build/signoff/scrib/spec/BENCH/POINT/`,
 unless a row names another run. Their view is the extracted core: the core's amplifier, switches,
 capacitor array and preset switches as drawn, with Magic's wiring capacitance (`make extract`), and
 the bias and clock generator from their schematics. The impulse, function, wake and hd3 benches run
@@ -42,7 +42,8 @@ the sequencer as an event model of its gate netlist (ngspice's d_cosim with Icar
 and powerdown benches run its transistors. signoff prints "met on the schematic" for these rows
 because the bias, clock generator and sequencer have no layout. The simulator runs at reltol 1e-4
 with trapezoidal steps, the KLU solver and a charge tolerance (chgtol) of 1e-13, but for the
-impulse deck, which sets ngspice's default 1e-14 on its own .option line. The impulse and function
+impulse deck, which sets ngspice's default 1e-14 on its own .option line, and the powerdown bench's
+clock-running run, which takes 1e-14 and steps of at most 10 ps. The impulse and function
 benches run at trtol 3, the wake bench and the model bench's transistor run at trtol 7 and the hd3
 bench at trtol 1. The function, wake and supply benches take steps of at most 0.5 ns, the impulse
 and hd3 benches 0.2 ns. The specification's limits are in `signoff/scrib.limits.toml`, and rows
@@ -64,9 +65,9 @@ still open are in `signoff/pending`.
 | Wake-up to 1 % (us) | at most 2 | 0.875 to 0.885 | 0.856 to 0.945 | CI run of commit 1fefe42, wake bench, 12 points, and 0.875 to 0.885 over 6 mismatch samples at tt; extracted core |
 | Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | CI run of commit 1fefe42, supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
 | Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.513 (ff, 85 C, 1.14 and 1.26 V) | CI run of commit 1fefe42, powerdown bench; extracted core, transistor sequencer |
-| Power-down current with CLK running (uA) | printed | | 1.49 to 1.78 (ff, 85 C) | same; 1.71 to 1.90 at chgtol 1e-14 in the CI run of commit 456580a, so the figure carries about 0.2 uA of simulator error |
+| Power-down current with CLK running (uA) | printed | | 1.66 to 1.86 (ff, 85 C) | powerdown bench, `signoff sim` at ff on this version, its running window at chgtol 1e-14 with steps of at most 10 ps; extracted core, transistor sequencer |
 | HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.03 | | CI run of commit 1fefe42, hd3 bench, one period; extracted core |
-| Output noise, estimate (uVrms) | none (stretch) | 87.4 (amplifier 63.5, kT/C 59.9) | | CI run of commit 1fefe42, noise bench (.noise of the amplifier plus kT/C, not a periodic noise analysis); schematic amplifier |
+| Output noise, estimate (uVrms) | none (stretch) | 124.0 (amplifier 102.5, kT/C 69.9) | | noise bench, `signoff sim` at tt on this version: .noise of the amplifier to 10 GHz, plus the branches' kT/C shaped by H(z) of the nominal capacitors C_nom, not a periodic noise analysis; schematic amplifier |
 | Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.294 | 0.013 (ss), 0.154 (ff) | CI run of commit 1fefe42, model bench with its transistor impulse run at trtol 7 and chgtol 1e-13, ending 2 us after the impulse (its 6 MHz attenuation within 0.34 dB of the impulse bench's, `runs/transistor_run.csv`); model against the extracted core |
 | Model's attenuation at 6 and 40 MHz (dB) | 40 MHz at least 55 (stretch) | 31.06, 58.7 | 31.54 and 59.1 (ss), 30.50 and 58.2 (ff) | same; model |
 | Logic bench failures | 0 | 0 | | CI run of commit 1fefe42, logic bench; RTL and model in Icarus |
