@@ -261,8 +261,8 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      -
      - 1.86
      -
-     - powerdown bench, sim at ff, 85 C, 1.14 and 1.26 V, the running window at chgtol 1e-14
-       with steps of at most 10 ps; transistor sequencer
+     - powerdown bench, CI run of commit 6d83292 at ff, 85 C, 1.14 and 1.26 V, the running
+       window at chgtol 1e-14 with steps of at most 10 ps; transistor sequencer
    * - HD3, 200 mVpp at 390.625 kHz (dBc)
      -
      - 55.0
@@ -280,7 +280,7 @@ bench on the same design, and "mismatch" ten fixed-seed samples at tt (CI) and a
      - 124.0
      -
      -
-     - noise bench, sim: .noise of the schematic amplifier to 10 GHz (102.5), since OUT is
+     - noise bench, CI run of commit 6d83292: .noise of the schematic amplifier to 10 GHz (102.5), since OUT is
        sampled and carries its whole band folded, plus the branches' kT/C (69.9) shaped by H(z)
        of the nominal capacitors C_nom, from which the compensation takes the parasitics off;
        not a periodic noise analysis
@@ -361,5 +361,5 @@ The rows still open are listed in ``signoff/pending``. In short:
   1.5 kohm, while every whole-circuit row at those corners is met.
 - signoff's LVS of the core cannot read the kit's isolbox, so the core's LVS stands on
   ``make core-lvs``.
-- CI takes 102 minutes on 8 cores, over its budget of 80.
+- CI took 97 minutes on 8 cores in the CI run of commit 6d83292, over its ceiling of 80.
 - The fully differential variant and the fourth-order cascade are not built.

@@ -65,9 +65,9 @@ still open are in `signoff/pending`.
 | Wake-up to 1 % (us) | at most 2 | 0.875 to 0.885 | 0.856 to 0.945 | CI run of commit 1fefe42, wake bench, 12 points, and 0.875 to 0.885 over 6 mismatch samples at tt; extracted core |
 | Supply current (mA) | at most 0.5 | 0.339 (preset released at 0.3306 us) | | CI run of commit 1fefe42, supply bench, tt, 1.2 V, 27 C; extracted core, transistor sequencer |
 | Power-down current (uA) | at most 2 (ff, 85 C) | | 0.467 to 0.513 (ff, 85 C, 1.14 and 1.26 V) | CI run of commit 1fefe42, powerdown bench; extracted core, transistor sequencer |
-| Power-down current with CLK running (uA) | printed | | 1.66 to 1.86 (ff, 85 C) | powerdown bench, `signoff sim` at ff on this version, its running window at chgtol 1e-14 with steps of at most 10 ps; extracted core, transistor sequencer |
+| Power-down current with CLK running (uA) | printed | | 1.66 to 1.86 (ff, 85 C) | CI run of commit 6d83292, powerdown bench, its running window at chgtol 1e-14 with steps of at most 10 ps; extracted core, transistor sequencer |
 | HD3 at 390.625 kHz, 200 mVpp (dBc) | at least 55 (stretch) | 55.03 | | CI run of commit 1fefe42, hd3 bench, one period; extracted core |
-| Output noise, estimate (uVrms) | none (stretch) | 124.0 (amplifier 102.5, kT/C 69.9) | | noise bench, `signoff sim` at tt on this version: .noise of the amplifier to 10 GHz, plus the branches' kT/C shaped by H(z) of the nominal capacitors C_nom, not a periodic noise analysis; schematic amplifier |
+| Output noise, estimate (uVrms) | none (stretch) | 124.0 (amplifier 102.5, kT/C 69.9) | | CI run of commit 6d83292, noise bench: .noise of the amplifier to 10 GHz, plus the branches' kT/C shaped by H(z) of the nominal capacitors C_nom, not a periodic noise analysis; schematic amplifier |
 | Model's 6 MHz attenuation less the transistors' (dB) | at most 1 | 0.294 | 0.013 (ss), 0.154 (ff) | CI run of commit 1fefe42, model bench with its transistor impulse run at trtol 7 and chgtol 1e-13, ending 2 us after the impulse (its 6 MHz attenuation within 0.34 dB of the impulse bench's, `runs/transistor_run.csv`); model against the extracted core |
 | Model's attenuation at 6 and 40 MHz (dB) | 40 MHz at least 55 (stretch) | 31.06, 58.7 | 31.54 and 59.1 (ss), 30.50 and 58.2 (ff) | same; model |
 | Logic bench failures | 0 | 0 | | CI run of commit 1fefe42, logic bench; RTL and model in Icarus |
@@ -102,24 +102,24 @@ extracted core of commit c553592 (`make response` draws the same as `build/respo
 ### Simulation time
 
 One ngspice thread a run. The table gives the architecture's budget for one run at tt, and the
-CPU time of each run in the CI run of commit 456580a and in that of commit 1fefe42, both on this
-machine. Between the two, the configuration took chgtol 1e-13, the function, wake and supply
+CPU time of each run in the CI runs of commits 456580a, 1fefe42 and 6d83292, each on the machine
+of its session. Between the first two, the configuration took chgtol 1e-13, the function, wake and supply
 benches a 0.5 ns largest step, and the model bench's transistor run the configuration's chgtol and
 a record ending 2 us after the impulse (`doc/failures.rst`, the entry on CPU budgets and CI time).
 
-| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit 456580a (min a run) | CI run of commit 1fefe42 (min a run) |
-|---|---|---|---|
-| impulse | 9 | 13.0 to 17.8 (22 runs) | 11.6 to 14.6 (22 runs) |
-| function | 3.5 | 8.8 to 11.1 (13 runs) | 3.9 to 4.8 (13 runs) |
-| wake | 3.5 | 7.1 to 10.1 (18 runs) | 3.4 to 4.7 (18 runs) |
-| hd3 (one period) | 5 | 14.0 | 8.0 |
-| supply | 4 | 7.4 | 4.3 |
-| powerdown (three clock states) | 1 | 1.3 at ff | 0.9 at ff |
-| noise | 1 | under 0.1 | under 0.1 |
-| stability (core alone) | 1 | under 0.1 for all 12 | under 0.1 for all 12 |
-| model (block runs, model and a transistor impulse run) | 10 | 11.3 to 13.4 for the transistor run | 5.4 to 5.8 for the transistor run |
-| logic | none | under 0.1 | under 0.1 |
-| flow | none | about 1.5 | about 1.3 |
+| Bench | Budget at tt on the extracted core (CPU min) | CI run of commit 456580a (min a run) | CI run of commit 1fefe42 (min a run) | CI run of commit 6d83292 (min a run) |
+|---|---|---|---|---|
+| impulse | 9 | 13.0 to 17.8 (22 runs) | 11.6 to 14.6 (22 runs) | 18.4 to 21.7 (22 runs) |
+| function | 3.5 | 8.8 to 11.1 (13 runs) | 3.9 to 4.8 (13 runs) | 6.4 to 8.5 (13 runs) |
+| wake | 3.5 | 7.1 to 10.1 (18 runs) | 3.4 to 4.7 (18 runs) | 4.7 to 6.2 (18 runs) |
+| hd3 (one period) | 5 | 14.0 | 8.0 | 12.2 |
+| supply | 4 | 7.4 | 4.3 | 5.6 |
+| powerdown (three clock states) | 1 | 1.3 at ff | 0.9 at ff | 5.5 to 5.8 at ff for the clock-running run, at 10 ps steps |
+| noise | 1 | under 0.1 | under 0.1 | under 0.1 |
+| stability (core alone) | 1 | under 0.1 for all 12 | under 0.1 for all 12 | not read |
+| model (block runs, model and a transistor impulse run) | 10 | 11.3 to 13.4 for the transistor run | 5.4 to 5.8 for the transistor run | 7.9 to 8.8 for the transistor run |
+| logic | none | under 0.1 | under 0.1 | not read |
+| flow | none | about 1.5 | about 1.3 | not read |
 
 The CI run of commit 1fefe42 took 3717 s (62 minutes) on 8 cores, within the architecture's
 ceiling of 80: the whole-circuit rows took 3407 s with 447 CPU minutes of ngspice, the
@@ -128,6 +128,14 @@ the core's configuration about 72 s. The CI run of commit 456580a took 6146 s, w
 minutes. The impulse, function, wake, hd3 and supply benches are still over their budgets at tt,
 which stands on the pending list as `bench_budgets`, and the architecture's aim of 30 minutes is
 not reached.
+
+The CI run of commit 6d83292 took 5833 s (97 minutes) on 8 cores, over the ceiling of 80 and within
+CI's 120: the whole-circuit rows took 5354 s with 686 CPU minutes of ngspice, and its faults
+345 s. Its decks were those of the CI run of commit 1fefe42 but for the powerdown and noise
+benches, and its impulse, function, wake, hd3, supply and model runs took about 1.3 to 1.8 times
+their CPU time there, so the difference is the machine's and its load, not the decks'. The powerdown bench's
+clock-running run, now at steps of at most 10 ps, took 11.3 of the 686 minutes and is over its
+budget of 1 a run.
 
 ## Set-up and use
 
