@@ -2,14 +2,15 @@ SCRIB power-down current with the clock held low, held high and running
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/scrib_amp.spice
 .include $ROOT/spice/scrib_bsw.spice
-* The first run holds CLK low and then high from 1 us, with the block copies. The second runs it
-* at 100 MHz from its start, without them.
-.param clk_delay=1u clk_high=10u clk_period=20u copies=1
-vclk clk_source 0 pulse(0 {vdd} {clk_delay} 100p 100p {clk_high} {clk_period})
 ven en 0 0
 vsrc src 0 0.6
 
-.if (copies == 1)
+* The first run holds CLK low and then high from 1 us, with the block copies. The second runs it
+* at 100 MHz from its start, without them.
+.param clock_running=0
+.if (clock_running == 0)
+vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd})
+
 * block copies in power-down, each on its own supply for its share
 vdd_bias vdd_bias 0 {vdd}
 iref_copy vdd_bias ibias_copy 10u
@@ -33,6 +34,8 @@ xsw_copy1 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 xsw_copy2 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 xsw_copy3 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
 xsw_copy4 sw_node sw_node sw_node 0 vdd_sw vdd_sw 0 scrib_bsw
+.else
+vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 .endif
 
 .control
@@ -75,10 +78,7 @@ echo "ipd_switches_na = $&sw_na"
 * EN low clears every flop of the sequencer; the operating point must draw the first run's
 * current with CLK low, or the run prints no figure. 5 cycles settle and 20 are averaged.
 let vsupply = v(vdd)[length(v(vdd)) - 1]
-alterparam clk_delay=0
-alterparam clk_high=4.9n
-alterparam clk_period=10n
-alterparam copies=0
+alterparam clock_running=1
 reset
 alter @vdd[pwl] = [ 0 $&vsupply 10n $&vsupply ]
 option chgtol=1e-14

@@ -452,6 +452,13 @@ Benches over their CPU budgets (open) and CI over its time
    to 4.7 against 3.5, hd3 8.0 against 5 and supply 4.3 against 4), and the architecture's aim of
    30 minutes for CI is not reached.
 
+   The CI run of commit 6d83292 took 5833 s (97 minutes) with 686 CPU minutes of ngspice, over the
+   80. Its decks were those of the CI run of commit 1fefe42 but for the powerdown and noise
+   benches, and each of its other runs took about 1.3 to 1.8 times its CPU time there, so the
+   machine and its load made the difference. The powerdown bench's clock-running run now takes
+   steps of at most 10 ps from the power-down operating point and took 5.5 to 5.8 CPU minutes a
+   point, against 1 for the whole bench.
+
 Drawn core (scrib_core)
 -----------------------
 

@@ -247,11 +247,7 @@ def noise(folder):
     """
     from scrib import compensate, design
 
-    found = {}
-    for line in (folder / "run.log").read_text().splitlines():
-        for name in ("amp_uvrms", "amp_gain"):
-            if line.startswith(f"{name} ="):
-                found[name] = float(line.split("=", 1)[1])
+    found = compensate.figures((folder / "run.log").read_text())
     missing = {"amp_uvrms", "amp_gain"} - set(found)
     if missing:
         raise MeasurementError(f"run log lacks {', '.join(sorted(missing))}")

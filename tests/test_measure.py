@@ -329,22 +329,18 @@ def test_transfer_figures_of_a_two_microsecond_record():
 
 
 def test_noise_estimate_shapes_kt_c_by_the_nominal_filter(tmp_path, monkeypatch):
-    import contextlib
-    import io
-
     from scrib import compensate
 
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     (tmp_path / "run.log").write_text("amp_uvrms = 100\namp_gain = 0.99\n")
-    buffer = io.StringIO()
-    with contextlib.redirect_stdout(buffer):
-        post.noise(tmp_path)
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in buffer.getvalue().splitlines())}
-    # the nominal filter, not the drawn capacitors alone, whose H(z) lies near 0.72 MHz
+    figures = printed(post.noise, tmp_path)
+    # the nominal filter, not the drawn capacitors alone, which make a slower one
     nominal = compensate.nominal_capacitors(0.99)
+    drawn = post.core_capacitors()
     assert design.f3db(nominal) == pytest.approx(1e6, rel=1e-6)
+    assert design.f3db(drawn) < 0.8e6
     assert figures["ktc_shaping"] == pytest.approx(np.sum(design.impulse_response(nominal, 3000) ** 2), rel=1e-5)
-    assert figures["ktc_shaping"] > 1.2 * np.sum(design.impulse_response(post.core_capacitors(), 3000) ** 2)
+    assert figures["ktc_shaping"] > 1.2 * np.sum(design.impulse_response(drawn, 3000) ** 2)
     assert figures["output_uvrms"] == pytest.approx(math.hypot(100, figures["ktc_uvrms"]), rel=1e-5)
 
     # a run log without the amplifier's gain fails
